@@ -1,0 +1,221 @@
+* bank switch driver: state latch, decode, timers, break-before-make, gate drivers
+
+* logic gates
+.subckt drv_inv a y vdd vss
+xn y a vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp y a vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends drv_inv
+
+.subckt drv_nand2 a b y vdd vss
+xna y a m1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnb m1 b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpa y a vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb y b vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends drv_nand2
+
+.subckt drv_nand3 a b c y vdd vss
+xna y a m1 vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnb m1 b m2 vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnc m2 c vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpa y a vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb y b vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpc y c vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends drv_nand3
+
+.subckt drv_nor2 a b y vdd vss
+xna y a vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnb y b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpa m1 a vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpb y b m1 vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends drv_nor2
+
+.subckt drv_nor3 a b c y vdd vss
+xna y a vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnb y b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnc y c vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpa m1 a vdd vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpb m2 b m1 vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpc y c m2 vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+.ends drv_nor3
+
+* gate level sense
+.subckt drv_sense a y vdd vss
+* threshold near vdd/2, as the dead time is timed from there
+xn y a vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp y a vdd vdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+.ends drv_sense
+
+* gate line drivers
+.subckt drv_line a y vdd vss
+xn1 m1 a vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp1 m1 a vdd vdd sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xn2 y m1 vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xp2 y m1 vdd vdd sg13_hv_pmos w=20u l=0.4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+.ends drv_line
+
+.subckt drv_line_n a y vdd vss
+xn0 m0 a vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp0 m0 a vdd vdd sg13_hv_pmos w=1.25u l=0.4u as=0.425p ad=0.425p ps=3.18u pd=3.18u
+xline m0 y vdd vss drv_line
+.ends drv_line_n
+
+* non-overlap delay, rppd into cmim
+.subckt drv_delay in out vdd vss
+xinv in in_n vdd vss drv_inv
+xr in ramp vss rppd w=0.5u l=27.4u b=19
+xc ramp vss cap_cmim w=36.5u l=36.5u
+* fast reset so that a short break leaves no charge behind
+xrst ramp in_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdet ramp ramp_n vdd vss drv_sense
+xout ramp_n out vdd vss drv_inv
+.ends drv_delay
+
+* bias current timer
+.subckt drv_timer run reset done vdd vss vbp vbpc
+xinv run run_n vdd vss drv_inv
+xsw top run_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmir mid vbp top vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas ramp vbpc mid vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc ramp vss cap_cmim w=45u l=45u
+xrst ramp reset vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* weak pull-up puts the trip point near the nmos threshold, whatever the rail
+xdn det ramp vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdp det ramp vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xout det done vdd vss drv_inv
+.ends drv_timer
+
+.subckt driver a b hold pd fast bias_ok rail_ok vdd vss vbp vbpc vbn vbnc
++ g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b sl sh pd_a ref_fast analog_ok
+
+* power-on flag, set by the rail ramp and cleared by the first bias_ok
+* skewed nor and inverter with caps to opposite rails, so the flag wakes up set on any ramp
+xpf1 power_on bias_ok vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpf2 power_on power_on_n vss vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpf3 pf_mid bias_ok vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpf4 power_on power_on_n pf_mid vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpf5 power_on_n power_on vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpf6 power_on_n power_on vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpf7 vdd power_on cap_cmim w=7u l=7u
+xpf8 power_on_n vss cap_cmim w=7u l=7u
+
+* inputs
+xia a a_n vdd vss drv_inv
+xib b b_n vdd vss drv_inv
+
+* settle timer
+xbok bias_ok bias_ok_n vdd vss drv_inv
+xsr1 rail_ok settled rail_or_settled_n vdd vss drv_nor2
+xsr2 bias_ok_n rail_or_settled_n settle_run vdd vss drv_nor2
+xsettle settle_run bias_ok_n settled vdd vss vbp vbpc drv_timer
+xset_n settled settled_n vdd vss drv_inv
+
+* blanking timer, held in reset from a state change to its making edge
+xblank idle moving blank_done vdd vss vbp vbpc drv_timer
+
+* moves allowed
+xf1 hold pd moving quiet vdd vss drv_nor3
+xf2 settled_n blank_done_n ready vdd vss drv_nor2
+xbl blank_done blank_done_n vdd vss drv_inv
+xf3 quiet ready follow_n vdd vss drv_nand2
+xf4 follow_n follow vdd vss drv_inv
+
+* inner state (sl)
+xis1 follow a inner_n inner_set_n vdd vss drv_nand3
+xis2 inner_set_n inner_set vdd vss drv_inv
+xir1 a b follow_n down vdd vss drv_nor3
+xir2 down inner s3_on inner_reset_n vdd vss drv_nand3
+xir3 inner_reset_n inner_reset vdd vss drv_inv
+xil1 power_on inner_reset inner_n inner vdd vss drv_nor3
+xil2 inner_set inner inner_n vdd vss drv_nor2
+
+* outer state (sh)
+xos1 follow a b up_n vdd vss drv_nand3
+xos2 up_n up vdd vss drv_inv
+xos3 up outer_n parallel_on outer_set_n vdd vss drv_nand3
+xos4 outer_set_n outer_set vdd vss drv_inv
+xor1 follow b_n outer outer_reset_n vdd vss drv_nand3
+xor2 outer_reset_n outer_reset vdd vss drv_inv
+xol1 power_on outer_reset outer_n outer vdd vss drv_nor3
+xol2 outer_set outer outer_n vdd vss drv_nor2
+
+* gate sense
+xss1 g_s1 s1_low vdd vss drv_sense
+xss2 g_s2 s2_low vdd vss drv_sense
+xss3 g_s3 s3_low vdd vss drv_sense
+xsp1t g_p1t p1t_low vdd vss drv_sense
+xsp1b g_p1b p1b_low vdd vss drv_sense
+xsp2t g_p2t p2t_low vdd vss drv_sense
+xsp2b g_p2b p2b_low vdd vss drv_sense
+xsp3t g_p3t p3t_low vdd vss drv_sense
+xsp3b g_p3b p3b_low vdd vss drv_sense
+
+* groups off
+xso1 s2_low s2_high vdd vss drv_inv
+xso2 s1_low s2_high series_off vdd vss drv_nor2
+xpo1 p1b_low p2b_low pb_high vdd vss drv_nand2
+xpo2 p1t_low p2t_low pb_high parallel_off vdd vss drv_nor3
+xp3o1 p3b_low p3b_high vdd vss drv_inv
+xp3o2 p3t_low p3b_high p3_off vdd vss drv_nor2
+
+* non-overlap delays
+xdser series_off series_clear vdd vss drv_delay
+xdpar parallel_off parallel_clear vdd vss drv_delay
+xds3 s3_low s3_clear vdd vss drv_delay
+xdp3 p3_off p3_clear vdd vss drv_delay
+
+* enables, the power-on flag stands in for the delay while the rail comes up
+xe1 parallel_clear power_on series_wait vdd vss drv_nor2
+xe2 inner series_wait series_on vdd vss drv_nor2
+xe3 inner series_clear parallel_on_n vdd vss drv_nand2
+xe4 parallel_on_n parallel_on vdd vss drv_inv
+xe5 p3_clear power_on s3_wait vdd vss drv_nor2
+xe6 outer s3_wait s3_on vdd vss drv_nor2
+xe7 outer s3_clear p3_on_n vdd vss drv_nand2
+xe8 p3_on_n p3_on vdd vss drv_inv
+
+* idle when each group has its making side on
+xid1 series_on parallel_on inner_idle_n vdd vss drv_nor2
+xid2 s3_on p3_on outer_idle_n vdd vss drv_nor2
+xid3 inner_idle_n outer_idle_n idle vdd vss drv_nor2
+xid4 idle moving vdd vss drv_inv
+
+* gate lines
+xls1 series_on g_s1 vdd vss drv_line_n
+xls2 series_on g_s2 vdd vss drv_line
+xls3 s3_on g_s3 vdd vss drv_line
+xlp1t parallel_on g_p1t vdd vss drv_line_n
+xlp1b parallel_on g_p1b vdd vss drv_line
+xlp2t parallel_on g_p2t vdd vss drv_line_n
+xlp2b parallel_on g_p2b vdd vss drv_line
+xlp3t p3_on g_p3t vdd vss drv_line_n
+xlp3b p3_on g_p3b vdd vss drv_line
+
+* power-on pulls toward all-series
+xus1 g_s1 power_on vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xus2 g_s2 power_on_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xus3 g_s3 power_on_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup1t g_p1t power_on_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup1b g_p1b power_on vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup2t g_p2t power_on_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup2b g_p2b power_on vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup3t g_p3t power_on_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup3b g_p3b power_on vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* outputs
+xsl1 inner_n sl vdd vss drv_inv
+xsh1 outer_n sh vdd vss drv_inv
+xrf1 fast fast_n vdd vss drv_inv
+xrf2 fast_n settled ref_fast_n vdd vss drv_nand2
+xrf3 ref_fast_n ref_fast vdd vss drv_inv
+xao1 bias_ok rail_ok settled analog_ok_n vdd vss drv_nand3
+xao2 analog_ok_n analog_ok vdd vss drv_inv
+
+* pd_a rises only once both groups are idle, and a few gates after pd, so a move that
+* starts in the same instant still holds it low
+xpd1 pd pd_1 vdd vss drv_inv
+xpd2 pd_1 pd_2 vdd vss drv_inv
+xpd3 pd_2 pd_3 vdd vss drv_inv
+xpd4 pd_3 pd_late vdd vss drv_inv
+xpd5 pd_late idle pd_a_n vdd vss drv_nand2
+xpd6 pd_a_n pd_a vdd vss drv_inv
+.ends driver

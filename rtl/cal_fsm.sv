@@ -1,0 +1,170 @@
+`timescale 1ns / 1ps
+
+module cal_fsm (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic       analog_ok,
+    input  logic       a,
+    input  logic       b,
+    output logic       short_en,
+    output logic       fast,
+    output logic       hold,
+    output logic       ready,
+    output logic [1:0] st,
+    output logic [5:0] trim_l,
+    output logic [5:0] trim_h
+);
+
+  localparam int FastCycles   = 16;
+  localparam int WakeCycles   = 4;
+  localparam int BitCycles    = 8;
+  localparam int SettleCycles = 8;
+
+  typedef enum logic [2:0] {
+    Wait    = 3'd0,
+    Boost   = 3'd1,
+    Search  = 3'd2,
+    Settle  = 3'd3,
+    Deciding = 3'd4
+  } state_t;
+
+  state_t     state;
+  logic [3:0] count;
+  logic [2:0] bit_index;
+  logic [5:0] code_l, code_h;
+  logic       trim_valid;
+  logic       ready_q;
+
+  // two-flop synchronisers
+  logic [1:0] ok_sync, pd_sync, a_sync, b_sync;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ok_sync <= '0;
+      pd_sync <= '0;
+      a_sync  <= '0;
+      b_sync  <= '0;
+    end else begin
+      ok_sync <= {ok_sync[0], analog_ok};
+      pd_sync <= {pd_sync[0], pd};
+      a_sync  <= {a_sync[0], a};
+      b_sync  <= {b_sync[0], b};
+    end
+  end
+
+  wire analog_up = ok_sync[1] && !pd_sync[1];
+  wire last_bit  = (bit_index == 3'd0);
+
+  // sequencer and search
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= Wait;
+      count      <= '0;
+      bit_index  <= 3'd5;
+      code_l     <= 6'b100000;
+      code_h     <= 6'b100000;
+      trim_valid <= 1'b0;
+      ready_q    <= 1'b0;
+    end else if (!analog_up) begin
+      state   <= Wait;
+      count   <= '0;
+      ready_q <= 1'b0;
+    end else begin
+      case (state)
+        Wait: begin
+          state <= Boost;
+          count <= '0;
+        end
+
+        Boost: begin
+          count <= count + 4'd1;
+
+          // on a wake the driver's settle timer has already run with FAST high
+          if (count == 4'(trim_valid ? WakeCycles - 1 : FastCycles - 1)) begin
+            count <= '0;
+            if (trim_valid) begin
+              state <= Settle;
+            end else begin
+              state      <= Search;
+              bit_index  <= 3'd5;
+              code_l     <= 6'b100000;
+              code_h     <= 6'b100000;
+            end
+          end
+        end
+
+        Search: begin
+          count <= count + 4'd1;
+          if (count == 4'(BitCycles - 1)) begin
+            count <= '0;
+
+            // keep the bit while the trip point is still below the shorted input
+            if (!a_sync[1]) code_l[bit_index] <= 1'b0;
+            if (!b_sync[1]) code_h[bit_index] <= 1'b0;
+
+            if (last_bit) begin
+              state <= Settle;
+            end else begin
+              bit_index <= bit_index - 3'd1;
+              code_l[bit_index - 3'd1] <= 1'b1;
+              code_h[bit_index - 3'd1] <= 1'b1;
+            end
+          end
+        end
+
+        Settle: begin
+          count <= count + 4'd1;
+          if (count == 4'(SettleCycles - 1)) begin
+            count      <= '0;
+            state      <= Deciding;
+            trim_valid <= 1'b1;
+            ready_q    <= 1'b1;
+          end
+        end
+
+        Deciding: begin
+          count <= '0;
+        end
+
+        default: state <= Wait;
+      endcase
+    end
+  end
+
+  always_comb begin
+    short_en = 1'b0;
+    fast     = 1'b0;
+    hold     = 1'b0;
+
+    case (state)
+      Wait: begin
+        fast     = 1'b1;
+        short_en = !trim_valid;
+        hold     = !trim_valid;
+      end
+      Boost: begin
+        fast     = 1'b1;
+        short_en = !trim_valid;
+        hold     = !trim_valid;
+      end
+      Search: begin
+        short_en = 1'b1;
+        hold     = 1'b1;
+      end
+      Settle: begin
+        hold = !trim_valid;
+      end
+      default: ;
+    endcase
+  end
+
+  // the DAC inverts its MSB, so cleared trims give mid-scale
+  assign trim_l = code_l ^ 6'b100000;
+  assign trim_h = code_h ^ 6'b100000;
+
+  // decisions pass straight through, as the clock may stop once ready
+  assign ready = ready_q && !pd;
+  assign st    = {b && ready, a && ready};
+
+endmodule
