@@ -33,3 +33,16 @@ xp2b n_e g_p2b vss vss sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=0.8m
 xp3t vdd g_p3t n_d vdd sg13_hv_pmos w=800u l=0.4u ng=80 as=272p ad=272p ps=1.6m pd=1.6m
 xp3b n_c g_p3b vss vss sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=0.8m pd=0.8m
 .ends bank
+
+* gate loads of the nine switches alone, channels tied to their bodies
+.subckt gate_load vdd vss g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
+xs1 vdd g_s1 vdd vdd sg13_hv_pmos w=800u l=0.4u ng=80 as=272p ad=272p ps=1.6m pd=1.6m
+xs2 vss g_s2 vss vss sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=0.8m pd=0.8m
+xs3 vss g_s3 vss vss sg13_hv_nmos w=800u l=0.45u ng=80 as=272p ad=272p ps=1.6m pd=1.6m
+xp1t vdd g_p1t vdd vdd sg13_hv_pmos w=800u l=0.4u ng=80 as=272p ad=272p ps=1.6m pd=1.6m
+xp1b vss g_p1b vss vss sg13_hv_nmos w=800u l=0.45u ng=80 as=272p ad=272p ps=1.6m pd=1.6m
+xp2t vdd g_p2t vdd vdd sg13_hv_pmos w=1600u l=0.4u ng=160 as=544p ad=544p ps=3.2m pd=3.2m
+xp2b vss g_p2b vss vss sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=0.8m pd=0.8m
+xp3t vdd g_p3t vdd vdd sg13_hv_pmos w=800u l=0.4u ng=80 as=272p ad=272p ps=1.6m pd=1.6m
+xp3b vss g_p3b vss vss sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=0.8m pd=0.8m
+.ends gate_load

@@ -1,4 +1,4 @@
-.subckt bias vdd vss pd vbg vbp vbpc vbn vbnc bias_ok rail_ok
+.subckt bias vdd vss pd vbg vbp vbpc vbn vbnc bias_ok rail_ok vddd logic_off
 
 * power-down inverter
 xpdn pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -92,5 +92,17 @@ xrn2 rail_ok absent vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.6
 xrn3 rail_ok pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrbn railb rail_ok vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrbp railb rail_ok vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* logic supply detector, logic_off high while vddd is below about 0.5 V
+* a 25 nA copy of i0 against an nmos on vddd, so it costs nothing in power-down
+xlsrc lsrc vbp vdd vdd sg13_hv_pmos w=0.5u l=5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlsrcc lsense vbpc lsrc vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlpull lsense vddd vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlclr lsense pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlhold lsense vss cap_cmim w=5u l=5u
+xlin1 lsense_n lsense vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlip1 lsense_n lsense vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlin2 logic_off lsense_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlip2 logic_off lsense_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias

@@ -37,23 +37,28 @@ module cal_fsm (
   logic       ready_q;
 
   // two-flop synchronisers
-  logic [1:0] ok_sync, pd_sync, a_sync, b_sync;
+  // ANALOG_OK's is cleared by PD as well, because the clock may be stopped through a
+  // power-down and a stale high would skip the wait for the analog blocks
+  logic [1:0] ok_sync, a_sync, b_sync;
+
+  wire ok_clear_n = rst_n && !pd;
+
+  always_ff @(posedge clk or negedge ok_clear_n) begin
+    if (!ok_clear_n) ok_sync <= '0;
+    else             ok_sync <= {ok_sync[0], analog_ok};
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ok_sync <= '0;
-      pd_sync <= '0;
-      a_sync  <= '0;
-      b_sync  <= '0;
+      a_sync <= '0;
+      b_sync <= '0;
     end else begin
-      ok_sync <= {ok_sync[0], analog_ok};
-      pd_sync <= {pd_sync[0], pd};
-      a_sync  <= {a_sync[0], a};
-      b_sync  <= {b_sync[0], b};
+      a_sync <= {a_sync[0], a};
+      b_sync <= {b_sync[0], b};
     end
   end
 
-  wire analog_up = ok_sync[1] && !pd_sync[1];
+  wire analog_up = ok_sync[1];
   wire last_bit  = (bit_index == 3'd0);
 
   // sequencer and search
@@ -164,7 +169,7 @@ module cal_fsm (
   assign trim_h = code_h ^ 6'b100000;
 
   // decisions pass straight through, as the clock may stop once ready
-  assign ready = ready_q && !pd;
+  assign ready = ready_q && analog_up && !pd;
   assign st    = {b && ready, a && ready};
 
 endmodule

@@ -1,0 +1,19 @@
+* whole monitor on a stiff rail with the switch gate loads, shared by the shorter decks
+* the deck drives rail_s, bot_s and pd_s and sets t_reset and t_slow
+
+rrail rail_s vdd 1
+crail vdd 0 100n
+rbot bot_s bot 0.5
+cbot bot 0 1u
+
+xload vdd 0 g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b gate_load
+
+xhost vddd_s rst_n_s clk_s ready pd host_drive vddd_level={vddd} t_supply=0 t_reset={t_reset} t_slow={t_slow}
+rvddd vddd_s vddd 1
+cvddd vddd 0 100n
+rrst rst_n_s rst_n 1k
+rclk clk_s clk 1k
+rpd pd_s pd 1k
+
+xdut vdd 0 vddd bot clk rst_n pd ready st1 st0
++ g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b illas

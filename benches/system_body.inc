@@ -1,0 +1,30 @@
+* whole-monitor run shared by the system decks; vc0, vddd_host and t_stop come from the deck
+
+* bank at rest, every cell at a quarter of the corner's rail, rail capacitor empty
+xbank vdd 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
++ ccell=1u esr=0.5 rleak=2meg vc0={vc0}
+crail vdd 0 100n ic=0
+
+* harvester, and a 1.5 mA load latched on once the bank first reaches AP
+iharvest 0 vdd 1m
+xload vdd g_p3b host_load iload=1.5m
+
+* host: logic supply, reset, and a 1 MHz clock gated by READY and PD
+xhost vddd_s rst_n_s clk_s ready pd host_drive vddd_level={vddd_host} t_supply=5u t_reset=20u
+rvddd vddd_s vddd 1
+rrst rst_n_s rst_n 1k
+rclk clk_s clk 1k
+vpd pd_s 0 0
+rpd pd_s pd 1k
+cvddd vddd 0 100n
+
+xdut vdd 0 vddd bot clk rst_n pd ready st1 st0
++ g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b illas
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
+tran 1u $&t_stop 0 1u uic
+wrdata system.dat vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
+.endc
