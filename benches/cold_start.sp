@@ -1,5 +1,6 @@
 cold_start: rail ramp to calibrated, valid outputs with a 1 MHz clock
 .param t_reset=5u t_slow=0
+.include cells/illas_analog.spice
 .include cells/illas.spice
 .include build/logic.spice
 .include benches/bank.inc

@@ -1,5 +1,6 @@
 supply_current: current from the rail and the bottom cell after calibration, and in power-down
 .param t_reset=5u t_slow=0
+.include cells/illas_analog.spice
 .include cells/illas.spice
 .include build/logic.spice
 .include benches/bank.inc

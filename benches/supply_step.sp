@@ -1,5 +1,6 @@
 supply_step: rail steps 1.75 V to 3.5 V and back with each input held beyond its trip point
 .param t_reset=5u t_slow=0
+.include cells/illas_analog.spice
 .include cells/illas.spice
 .include build/logic.spice
 .include benches/bank.inc

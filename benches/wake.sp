@@ -1,5 +1,6 @@
 wake: power-down released, trim retained, to a valid decision of both comparators
 .param t_reset=5u t_slow=0
+.include cells/illas_analog.spice
 .include cells/illas.spice
 .include build/logic.spice
 .include benches/bank.inc

@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who worked concrete cases through it
+by hand. Their findings and the fix for each are kept below, with the bench or run that covers
+it. A second reading of the plan against the specification found six more cases, listed after
+the first table. Where a cover is not yet built, the row says so and the item stands in
+``signoff/pending``.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In SP at a 1.73 V rail, S3, P1B and P2T sit at half the rail with 0.87 V of gate drive and
+       as much body bias, so at slow_cold they nearly turn off and a 30 mA load collapses the
+       rail.
+     - serious
+     - The bench bank builds these three switches with the body tied to the source. The
+       datasheet will state the load current each corner supports. A boosted gate drive is the
+       first extension.
+     - ``system`` counts a rail outside 1.7 V to 3.6 V. The switch on-resistance bench and the
+       model's 30 mA bank run are not built yet (pending).
+   * - R2
+     - npn13G2 gives a bandgap near 1.09 V rather than 1.2 V, so VBG/3 would move the rail
+       window to 1.6 V to 3.2 V.
+     - serious
+     - VREF is set near 0.40 V by a divider ratio taken from the simulated VBG.
+     - ``ref_drift`` prints ``vbg_v`` and ``vref_v``. ``system`` checks each move against its
+       cell-voltage threshold.
+   * - R3
+     - After each move the comparator that tripped sees the 1.75 V rail step only 8 mV beyond
+       its new threshold, and a flip reverses the move.
+     - serious
+     - The driver ignores A and B for about 10 us after every making edge.
+     - ``supply_step`` at 20 mV (locked row) and at 5 mV (own row ``step_immunity_5mv``).
+       ``nonoverlap`` checks that a glitch inside the blanking window is ignored. The ``system``
+       runs at an I·ESR of 35 mV belong to the corner work.
+   * - R4
+     - A trim current from the pair's own bias scales as ΔI/gm ∝ T, so a code found at 27 °C
+       leaves 3.9 mV at 85 °C.
+     - serious
+     - The DAC unit current is VREF across rppd, matched to the bias resistor.
+     - The cross-temperature variant of ``cal_offset`` belongs to the corner work (pending).
+   * - R5
+     - RST_N follows VDDD, so on a slow harvester ramp the search can run at a 1.3 V to 1.5 V
+       rail and keep wrong codes.
+     - serious
+     - RAIL_OK and BIAS_OK form ANALOG_OK, which the logic waits for.
+     - ``cold_hold`` holds the rail at 1.5 V for 1 ms: own rows ``slow_ramp_wait`` (READY stays
+       low) and ``slow_ramp_codes`` (codes equal to a plain ramp).
+   * - R6
+     - A start into a charged bank, or A low with B high, forced AS until READY, so the rail
+       could reach 7.2 V. HOLD froze the bank for good without CLK or VDDD.
+     - fatal
+     - Illegal decisions keep the state. The driver follows the untrimmed comparators once
+       BIAS_OK, RAIL_OK and its settle timer hold. The up-shifters give HOLD, SHORT and PD low
+       when VDDD is absent.
+     - ``system_vc1``, ``system_vc18`` and ``system_novddd`` (own rows), ``nonoverlap``
+       (``illegal_moves``).
+   * - R7
+     - PD during the search, or RST_N during PD, then a wake: READY rose after 24 clocks with a
+       half-searched code.
+     - serious
+     - A trim-valid flag is set only by a complete search, and a wake with it clear runs the
+       whole start.
+     - The Icarus cases that raise PD at each clock of the start belong to the logic bench
+       (pending).
+   * - R8
+     - A sign-only 6-bit search truncates and leaves up to 1.52 mV, which took the budget to
+       2.70 mV.
+     - serious
+     - A half-LSB cell in the DAC turns truncation into rounding, and the budget is 1.94 mV.
+     - The injected-offset sweep across code boundaries is in pending until the calibration
+       bench is built.
+   * - R9
+     - A restoring inverter on a clamped node conducts from both sides at a 3.6 V rail, about
+       25 uA.
+     - serious
+     - The restoring stage is a cross-coupled up-shifter with no static current.
+     - ``supply_current`` with the inputs below, between and above their trip points.
+   * - R10
+     - The DAC gate lines slew from a 0.25 uA reference in about 60 us, longer than the wake.
+     - serious
+     - The DAC reference current rises tenfold while FAST is set.
+     - ``wake`` and ``cold_start`` at every corner. The 10 ms power-down case with a forced
+       offset belongs to the corner work (pending).
+   * - R11
+     - 20 samples at three corners with transistor-level logic would take about 72 minutes on
+       8 cores.
+     - serious
+     - The mismatch bench runs the logic's RTL through d_cosim. The whole-monitor benches keep
+       the transistor-level gates.
+     - The run time of every bench is recorded in the README.
+   * - R12
+     - The dead time at fast_hot on a discharge move and at slow_cold on a charge move lies near
+       both edges of the window.
+     - minor
+     - The non-overlap rows run at both ends of the rail at every corner.
+     - ``nonoverlap`` at 1.7 V and 3.6 V (locked rows).
+   * - R13
+     - A bank at rest with the monitor unpowered has every gate at 0 V, so only the bottom cell
+       charges and the first move browns the rail out.
+     - serious
+     - Weak power-on pulls form AS while the rail is below its range, and the latch powers up in
+       AS.
+     - ``system`` starts from rest with the monitor unpowered. ``nonoverlap`` checks that the
+       ramp forms AS (``poweron_as``).
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Without VDDD the up-shifters give FAST low, so the driver could follow the comparators
+       before the filtered VREF has settled, and move the bank to AP.
+     - The driver keeps the filter bypassed (REF_FAST) and itself held until its settle timer
+       has run, whatever the state of VDDD.
+     - ``system_novddd``
+   * - 2
+     - Cleared trim codes would put each comparator at one end of its ±48 mV span.
+     - Each DAC inverts its MSB, so all-low inputs give mid-scale. The up-shifters are cleared
+       to low by the bias block's LOGIC_OFF detector when VDDD is absent.
+     - ``system_novddd``
+   * - 3
+     - PD raised during a dead time froze the driver before the making group turned on.
+     - PD blocks new moves at once, while PD_A, which turns the bias and delay cells off, waits
+       until both groups have made.
+     - ``nonoverlap`` (``pd_moves_lost``)
+   * - 4
+     - A bank frozen in power-down keeps charging past 3.6 V, or discharges below 1.7 V.
+     - The datasheet states the longest permitted power-down as a function of rail voltage,
+       bank capacitance and net current.
+     - The datasheet is not built yet (pending).
+   * - 5
+     - A supply-step bench that drives the taps hides coupling into the high-impedance divider.
+     - ``supply_step`` drives BOT through 0.5 Ω and leaves the divider and the taps undriven.
+     - ``supply_step``
+   * - 6
+     - No bench checks a retained trim at the opposite end of the temperature range.
+     - The offset budget gets a temperature term, and ``cal_offset`` reloads each code at the
+       other temperature.
+     - Corner work (pending).

@@ -1,0 +1,135 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+
+import measure  # noqa: E402
+
+NAMES = ["time", "v(vdd)", "v(bot)", "v(ready)", "v(vddd)"] + [f"v({g})" for g in measure.GATES]
+RAIL = 2.6
+
+
+def gates_for(state):
+    """Gate levels that form one state, or every switch off for None."""
+    on = measure.STATES[state] if state else set()
+    levels = []
+    for gate in measure.GATES:
+        if gate in measure.PMOS:
+            levels.append(0.0 if gate in on else RAIL)
+        else:
+            levels.append(RAIL if gate in on else 0.0)
+    return levels
+
+
+def write(path, rows):
+    lines = [" ".join(NAMES)]
+    for time, rail, bottom, ready, state in rows:
+        values = [time, rail, bottom, ready, 1.2] + gates_for(state)
+        lines.append(" ".join(f"{value:.9g}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def cycle(vc=None):
+    """A clean AS SP AP SP AS run, with 0.5 us dead times; vc overrides the move levels."""
+    vc = vc or [0.8838, 1.7675, 1.7325, 0.8663]
+    rows = [(0.0, 0.0, 0.6, 0.0, "AS"), (10e-6, 2.4, 0.6, 0.0, "AS"), (100e-6, 2.6, 0.65, 1.2, "AS")]
+    states = ["SP", "AP", "SP", "AS"]
+    time = 200e-6
+    for level, state in zip(vc, states):
+        rows.append((time, 2.6, level, 1.2, None))
+        rows.append((time + 0.5e-6, 2.6, level, 1.2, state))
+        rows.append((time + 50e-6, 2.6, level, 1.2, state))
+        time += 100e-6
+    return rows
+
+
+def test_clean_cycle_has_no_error(tmp_path):
+    figures = measure.system(measure.read_table(write(tmp_path / "t.dat", cycle())), ["AS", "SP", "AP", "SP", "AS"])
+    assert figures["errors"] == 0
+    assert figures["moves"] == 4
+    assert figures["t_ready_us"] == pytest.approx(100.0)
+    assert figures["vc_move1_v"] == pytest.approx(0.8838)
+
+
+def test_move_far_from_its_threshold_is_wrong(tmp_path):
+    # 0.84 V is 5 % below the rising threshold of 0.884 V
+    figures = measure.system(measure.read_table(write(tmp_path / "t.dat", cycle([0.84, 1.7675, 1.7325, 0.8663]))),
+                             ["AS", "SP", "AP", "SP", "AS"])
+    assert figures["wrong_moves"] == 1
+    assert figures["errors"] == 1
+
+
+def test_missing_and_extra_states_are_counted(tmp_path):
+    rows = cycle()
+    del rows[9:12]  # the second SP with its dead time
+    figures = measure.system(measure.read_table(write(tmp_path / "t.dat", rows)), ["AS", "SP", "AP", "SP", "AS"])
+    assert figures["sequence_errors"] == 1
+    assert figures["wrong_moves"] == 1  # AP straight to AS is no move at all
+    rows = cycle() + [(700e-6, 2.6, 0.8663, 1.2, "SP")]
+    figures = measure.system(measure.read_table(write(tmp_path / "u.dat", rows)), ["AS", "SP", "AP", "SP", "AS"])
+    assert figures["sequence_errors"] == 1
+
+
+def test_overlap_is_counted_once_per_event(tmp_path):
+    rows = cycle()
+    path = write(tmp_path / "t.dat", rows)
+    lines = path.read_text().splitlines()
+    fields = lines[4].split()  # the dead time before the first move
+    s1 = NAMES.index("v(g_s1)")
+    p1b = NAMES.index("v(g_p1b)")
+    fields[s1] = "0"
+    fields[p1b] = str(RAIL)
+    lines[4] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    figures = measure.system(measure.read_table(path), ["AS", "SP", "AP", "SP", "AS"])
+    assert figures["overlaps"] == 1
+
+
+@pytest.mark.parametrize("order", [(1.65, 3.7), (3.7, 1.65)])
+def test_rail_excursions_either_way_in_both_orders(tmp_path, order):
+    rows = cycle()
+    rows.insert(3, (150e-6, order[0], 0.65, 1.2, "AS"))
+    rows.insert(4, (160e-6, 2.6, 0.65, 1.2, "AS"))
+    rows.insert(5, (170e-6, order[1], 0.65, 1.2, "AS"))
+    rows.insert(6, (180e-6, 2.6, 0.65, 1.2, "AS"))
+    figures = measure.system(measure.read_table(write(tmp_path / "t.dat", rows)), ["AS", "SP", "AP", "SP", "AS"])
+    assert figures["rail_min_v"] == pytest.approx(1.65)
+    assert figures["rail_max_v"] == pytest.approx(3.7)
+    assert figures["errors"] == 2
+
+
+def test_long_gap_counts(tmp_path):
+    rows = cycle()
+    time, rail, level, ready, _ = rows[3]
+    rows.insert(4, (time + 0.4e-6, rail, level, ready, None))
+    rows[5] = (time + 5e-6, rail, level, ready, "SP")
+    figures = measure.system(measure.read_table(write(tmp_path / "t.dat", rows)), ["AS", "SP", "AP", "SP", "AS"])
+    assert figures["long_gaps"] == 1
+
+
+def test_no_ready_is_an_error(tmp_path):
+    rows = [(time, rail, level, 0.0, state) for time, rail, level, _, state in cycle()]
+    figures = measure.system(measure.read_table(write(tmp_path / "t.dat", rows)), ["AS", "SP", "AP", "SP", "AS"])
+    assert "t_ready_us" not in figures
+    assert figures["errors"] == 1
+
+
+def test_garbled_and_missing_tables_fail(tmp_path):
+    path = write(tmp_path / "t.dat", cycle())
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace(lines[5].split()[2], "nan", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.TableError):
+        measure.read_table(path)
+    path.write_text(" ".join(NAMES) + "\n1 2 3\n4 5 6\n")
+    with pytest.raises(measure.TableError):
+        measure.read_table(path)
+    result = subprocess.run([sys.executable, str(ROOT / "tests" / "measure.py"), "system", str(tmp_path / "none.dat")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "errors" not in result.stdout
