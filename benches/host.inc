@@ -1,6 +1,6 @@
 * bench models of the host around the monitor, never part of the IP
 
-* logic supply, power-on reset, and a 1 MHz clock with 5 ns edges that runs while READY
+* logic supply, power-on reset, and a 1 MHz clock with 5 ns edges that runs out of reset while READY
 * and PD are both low, as the host gates it
 .subckt host_drive vddd rst_n clk ready pd vddd_level=1.2 t_supply=5u t_reset=20u t_slow=0
 vsupply vddd 0 pwl(0 0 {t_supply} 0 {t_supply+10u} {vddd_level})
@@ -9,7 +9,7 @@ vclock raw 0 pulse(0 {vddd_level} 1u 5n 5n 495n 1u)
 
 * 50 kHz before t_slow, for long waits
 vslow slow 0 pulse(0 {vddd_level} 1u 5n 5n 9.995u 20u)
-bclock clk 0 v = (time < {t_slow} ? v(slow) : v(raw)) * (v(ready) < {vddd_level/2} && v(pd) < {vddd_level/2} ? 1 : 0)
+bclock clk 0 v = (time < {t_slow} ? v(slow) : v(raw)) * (v(ready) < {vddd_level/2} && v(pd) < {vddd_level/2} && v(rst_n) > {vddd_level/2} ? 1 : 0)
 .ends host_drive
 
 * load that switches on once the bank first reaches AP, sensed on the P3B gate

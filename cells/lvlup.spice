@@ -6,10 +6,10 @@ xin_p in_n in vddd vddd sg13_hv_pmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u p
 
 * cross-coupled pair
 * pull-downs see only vddd on their gates, so they are four times wider than the loads
-xpull_x x in vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpull_y y in_n vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_x x y vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xload_y y x vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpull_x x in vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpull_y y in_n vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload_x x y vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xload_y y x vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output low while the logic supply is absent, as both pull-downs are then off
 xclear y clr vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

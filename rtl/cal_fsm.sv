@@ -16,10 +16,10 @@ module cal_fsm (
     output logic [5:0] trim_h
 );
 
-  localparam int FastCycles   = 16;
+  localparam int FastCycles   = 8;
   localparam int WakeCycles   = 4;
-  localparam int BitCycles    = 8;
-  localparam int SettleCycles = 8;
+  localparam int BitCycles    = 6;
+  localparam int SettleCycles = 4;
 
   typedef enum logic [2:0] {
     Wait    = 3'd0,

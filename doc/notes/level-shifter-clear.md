@@ -1,0 +1,21 @@
+# Up level shifters with the logic supply absent
+
+## Failure
+
+A cross-coupled up-shifter keeps its last state when both of its pull-downs are off, which is
+what happens when VDDD is removed: its input and the input inverter on VDDD both fall to 0 V.
+HOLD, SHORT, PD and the trims would then stay wherever they were, and a HOLD left high would
+freeze the bank.
+
+## Fix
+
+The bias block contains a logic-supply detector: a 25 nA copy of the bias current against an
+NMOS whose gate is VDDD. While VDDD is below about 0.5 V and the bias runs, LOGIC_OFF rises and
+clears every up-shifter through an NMOS on its inverting node, so all of them output low. With
+the DAC's inverted MSB, cleared trims give mid-scale codes. In power-down the bias is off and
+the detector draws nothing; PD itself needs VDDD, so the two never meet.
+
+The first sizing of the up-shifter (pull-downs 2 um wide against 0.5/1 um loads) did not flip
+at VDDD = 1.08 V. The pull-downs are now 4 um wide and the loads 0.3/3 um; at the typical
+corner the output rises 4.5 ns and falls 17 ns after the input at rails of 1.7 V and 3.6 V
+(scratch run of the cell alone with VDDD at 1.08 V).
