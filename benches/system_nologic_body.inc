@@ -1,0 +1,48 @@
+* whole-monitor run with the logic supply absent, shared by the decks that need it
+* the unpowered logic is left out; its outputs sit at 0 V through its own n-wells, which the
+* 100 kohm resistors stand for
+
+* bank at rest, every cell at a quarter of the corner's rail, rail capacitor empty
+xbank vdd 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
++ ccell=1u esr=0.5 rleak=2meg vc0={vc0}
+crail vdd 0 100n ic=0
+
+* harvester, and a 1.5 mA load latched on once the bank first reaches AP
+iharvest 0 vdd 1m
+xload vdd g_p3b host_load iload=1.5m
+
+* host: logic supply absent
+vvddd vddd_s 0 0
+rvddd vddd_s vddd 1
+cvddd vddd 0 100n
+rready ready 0 100k
+
+xdut vdd 0 vddd bot pd short fast hold tl5 tl4 tl3 tl2 tl1 tl0 th5 th4 th3 th2 th1 th0
++ a_d b_d analog_ok_d g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b illas_analog
+rpd pd 0 100k
+rshort short 0 100k
+rfast fast 0 100k
+rhold hold 0 100k
+rtl5 tl5 0 100k
+rtl4 tl4 0 100k
+rtl3 tl3 0 100k
+rtl2 tl2 0 100k
+rtl1 tl1 0 100k
+rtl0 tl0 0 100k
+rth5 th5 0 100k
+rth4 th4 0 100k
+rth3 th3 0 100k
+rth2 th2 0 100k
+rth1 th1 0 100k
+rth0 th0 0 100k
+ca_d a_d 0 10f
+cb_d b_d 0 10f
+cok_d analog_ok_d 0 10f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
+tran 1u $&t_stop 0 1u uic
+wrdata system.dat vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
+.endc
