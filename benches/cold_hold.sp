@@ -37,13 +37,13 @@ foreach run $runs
   foreach bit 5 4 3 2 1 0
     meas tran l_$bit find v(xdut.tl$bit) at=$&t_check
     meas tran h_$bit find v(xdut.th$bit) at=$&t_check
-    let code_l = code_l + weight*(l_$bit > half)
-    let code_h = code_h + weight*(h_$bit > half)
+    let code_l = code_l + weight*(l_$bit gt half)
+    let code_h = code_h + weight*(h_$bit gt half)
     let weight = weight/2
   end
-  let code_l = code_l + 32 - 64*(code_l >= 32)
-  let code_h = code_h + 32 - 64*(code_h >= 32)
-  let early = t_ready < t_end
+  let code_l = code_l + 32 - 64*(code_l ge 32)
+  let code_h = code_h + 32 - 64*(code_h ge 32)
+  let early = t_ready lt t_end
   let after_us = (t_ready - t_end)*1e6
   setplot const
   let code_l_$run = $&code_l

@@ -24,10 +24,10 @@ let t_check = t_ready + 2u
 let st_wrong = 0
 meas tran st0_level find v(st0) at=$&t_check
 meas tran st1_level find v(st1) at=$&t_check
-if st0_level > half
+if st0_level gt half
   let st_wrong = st_wrong + 1
 end
-if st1_level > half
+if st1_level gt half
   let st_wrong = st_wrong + 1
 end
 let code_l = 0
@@ -36,13 +36,13 @@ let weight = 32
 foreach bit 5 4 3 2 1 0
   meas tran l_$bit find v(xdut.tl$bit) at=$&t_check
   meas tran h_$bit find v(xdut.th$bit) at=$&t_check
-  let code_l = code_l + weight*(l_$bit > half)
-  let code_h = code_h + weight*(h_$bit > half)
+  let code_l = code_l + weight*(l_$bit gt half)
+  let code_h = code_h + weight*(h_$bit gt half)
   let weight = weight/2
 end
 * the dac inverts its msb
-let code_l = code_l + 32 - 64*(code_l >= 32)
-let code_h = code_h + 32 - 64*(code_h >= 32)
+let code_l = code_l + 32 - 64*(code_l ge 32)
+let code_h = code_h + 32 - 64*(code_h ge 32)
 print t_ready_us st_wrong code_l code_h
 .endc
 .end

@@ -1,11 +1,10 @@
 supply_current: current from the rail and the bottom cell after calibration, and in power-down
 .param t_reset=5u t_slow=0
 .include cells/illas_analog.spice
-.include cells/illas.spice
-.include build/logic.spice
 .include benches/bank.inc
 .include benches/host.inc
-.include benches/monitor_body.inc
+.include benches/monitor_cosim.inc
+.model cal_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"]
 
 * both inputs below their trip points, then comparator L above, then both above, then power-down
 vrail rail_s 0 pwl(0 0 10u {vdd})
@@ -17,7 +16,7 @@ save vdd ready vddd vrail#branch vbot#branch
 tran 100n 400u 0 1u
 let half = 0.5*v(vddd)[length(v(vddd))-1]
 meas tran t_ready when v(ready)=$&half rise=1
-let cal_late = (t_ready > 180u)
+let cal_late = (t_ready gt 180u)
 meas tran rail_low avg i(vrail) from=180u to=200u
 meas tran bot_low avg i(vbot) from=180u to=200u
 meas tran rail_mid avg i(vrail) from=230u to=250u
@@ -29,7 +28,13 @@ meas tran bot_pd avg i(vbot) from=350u to=400u
 let i_below_ua = -(rail_low + bot_low)*1e6
 let i_between_ua = -(rail_mid + bot_mid)*1e6
 let i_above_ua = -(rail_high + bot_high)*1e6
-let i_active_ua = max(i_below_ua, max(i_between_ua, i_above_ua))
+let i_active_ua = i_below_ua
+if i_between_ua gt i_active_ua
+  let i_active_ua = i_between_ua
+end
+if i_above_ua gt i_active_ua
+  let i_active_ua = i_above_ua
+end
 let i_pd_na = -(rail_pd + bot_pd)*1e9
 print i_active_ua i_below_ua i_between_ua i_above_ua i_pd_na cal_late
 .endc

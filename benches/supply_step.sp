@@ -1,11 +1,10 @@
 supply_step: rail steps 1.75 V to 3.5 V and back with each input held beyond its trip point
 .param t_reset=5u t_slow=0
 .include cells/illas_analog.spice
-.include cells/illas.spice
-.include build/logic.spice
 .include benches/bank.inc
 .include benches/host.inc
-.include benches/monitor_body.inc
+.include benches/monitor_cosim.inc
+.model cal_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"]
 
 * calibration at the corner's rail, then eight holds of the bottom cell, each with a rail step
 * up and back: comparator L below and above its trip point by 20 mV and 5 mV at its input,
@@ -22,16 +21,16 @@ vrail rail_s 0 pwl(0 0 10u {vdd} 200u {vdd} 202u 1.75 230u 1.75 232u 3.5 255u 3.
 vpd pd_s 0 0
 
 .control
-save vdd ready vddd xdut.xanalog.a xdut.xanalog.b
+save vdd ready vddd xanalog.a xanalog.b
 tran 100n 770u 0 1u
 let half = 0.5*v(vddd)[length(v(vddd))-1]
 meas tran t_ready when v(ready)=$&half rise=1
-let cal_late = (t_ready > 200u)
+let cal_late = (t_ready gt 200u)
 
 * decisions as 0 or 1 against half the rail, and their changes between samples
 let n = length(time)
-let a_bit = v(xdut.xanalog.a) > 0.5*v(vdd)
-let b_bit = v(xdut.xanalog.b) > 0.5*v(vdd)
+let a_bit = v(xanalog.a) gt 0.5*v(vdd)
+let b_bit = v(xanalog.b) gt 0.5*v(vdd)
 let a_change = abs(a_bit[1,n-1] - a_bit[0,n-2])
 let b_change = abs(b_bit[1,n-1] - b_bit[0,n-2])
 let t_late = time[1,n-1]
@@ -40,10 +39,10 @@ let t_late = time[1,n-1]
 let window_20 = 0*t_late
 let window_5 = 0*t_late
 foreach start 229u 369u 509u 649u
-  let window_20 = window_20 + (t_late > $start)*(t_late < $start + 50u)
+  let window_20 = window_20 + (t_late gt $start)*(t_late lt $start + 50u)
 end
 foreach start 299u 439u 579u 719u
-  let window_5 = window_5 + (t_late > $start)*(t_late < $start + 50u)
+  let window_5 = window_5 + (t_late gt $start)*(t_late lt $start + 50u)
 end
 let m = length(t_late)
 let false_transitions = mean((a_change + b_change)*window_20)*m

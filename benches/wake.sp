@@ -23,8 +23,8 @@ let t_valid_us = (t_again - t_release)*1e6
 let t_check = t_again + 2u
 meas tran st0_level find v(st0) at=$&t_check
 meas tran st1_level find v(st1) at=$&t_check
-let st_wrong = (st0_level < half) + (st1_level > half)
-let cal_late = (t_first > 220u)
+let st_wrong = (st0_level lt half) + (st1_level gt half)
+let cal_late = (t_first gt 220u)
 print t_valid_us st_wrong cal_late
 .endc
 .end

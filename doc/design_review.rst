@@ -97,8 +97,9 @@ Findings of the plan review
      - 20 samples at three corners with transistor-level logic would take about 72 minutes on
        8 cores.
      - serious
-     - The mismatch bench runs the logic's RTL through d_cosim. The whole-monitor benches keep
-       the transistor-level gates.
+     - The mismatch bench runs the logic's RTL through d_cosim. The benches whose subject is the
+       calibration sequence keep the transistor-level gates, and ``supply_step`` and
+       ``supply_current`` use d_cosim as well. The logic's cycle counts were cut to 51 clocks.
      - The run time of every bench is recorded in the README.
    * - R12
      - The dead time at fast_hot on a discharge move and at slow_cold on a charge move lies near
