@@ -2,7 +2,6 @@ cal_offset: trip points of both comparators after start-up calibration, at rails
 .include cells/illas_analog.spice
 .include benches/bank.inc
 .include benches/host.inc
-.option xtrtol=7
 .csparam vddd_level={vddd}
 
 * calibration logic in Icarus, behind the real level shifters

@@ -2,7 +2,6 @@
 * on a stiff rail with the switch gate loads; the deck gives the cal_fsm d_cosim model, drives
 * rail_s, bot_s and pd_s and sets t_reset and t_slow
 
-.option xtrtol=7
 .model logic_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
 abridge_in [clk rst_n pd analog_ok a_d b_d] [d_clk d_rst_n d_pd d_ok d_a d_b] logic_in

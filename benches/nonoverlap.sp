@@ -4,9 +4,17 @@ nonoverlap: driver dead times on the bench bank, with the real bias and bandgap
 .csparam rail = {vdd}
 
 * rail ramp from zero, cells empty at the start
+* the held rail recharges the cells to their new share at every move, so it feeds the bank
+* through 20 ohm to keep that current to tens of milliamperes
 vrail vdd 0 pwl(0 0 20u {vdd})
-xbank vdd 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
+rbank vdd bank_top 20
+xbank bank_top 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
 + ccell=10n esr=0.5 rleak=2meg vc0=0
+
+* the kit's MOS models have no Newton limiting, and a fast edge that starts inside a long step
+* can throw the solution off for good. A charge tolerance below the charge of the driver's
+* small nodes keeps the step short at every edge.
+.option chgtol=1e-16
 
 * bias and reference
 xbias vdd 0 pd_a vbg vbp vbpc vbn vbnc bias_ok rail_ok vddd logic_off bias
@@ -15,24 +23,23 @@ vddd vddd_s 0 1.2
 rddd vddd_s vddd 1k
 
 * comparator decisions and logic controls through 1k, 10 ns edges
+* one plain move at 48 us, then moves with pd raised 210 ns after the decision at 72, 104.5,
+* 130.5 and 156.5 us; each pd is held past the making edge, and the next move waits out the wake
 va a_s 0 pwl(0 0
-+ 60u 0 60.01u {vdd} 63u {vdd} 63.01u 0 65u 0 65.01u {vdd}
-+ 81u {vdd} 81.01u 0 90u 0 90.01u {vdd}
-+ 105u {vdd} 105.01u 0 112u 0 112.01u {vdd}
-+ 130u {vdd} 130.01u 0
-+ 150u 0 150.01u {vdd}
-+ 240u {vdd} 240.01u 0)
++ 48u 0 48.01u {vdd} 51u {vdd} 51.01u 0 53u 0 53.01u {vdd}
++ 65u {vdd} 65.01u 0 72u 0 72.01u {vdd}
++ 98u {vdd} 98.01u 0 104u 0 104.01u {vdd}
++ 130.5u {vdd} 130.51u 0
++ 156.5u 0 156.51u {vdd})
 vb b_s 0 pwl(0 0
-+ 81.5u 0 81.51u {vdd}
-+ 112.5u {vdd} 112.51u 0
-+ 180u 0 180.01u {vdd}
-+ 210u {vdd} 210.01u 0)
-vhold hold_s 0 pwl(0 0 80u 0 80.01u {vdd} 83u {vdd} 83.01u 0)
++ 65.5u 0 65.51u {vdd}
++ 104.5u {vdd} 104.51u 0)
+vhold hold_s 0 pwl(0 0 64u 0 64.01u {vdd} 67u {vdd} 67.01u 0)
 vpd pd_s 0 pwl(0 0
-+ 150.25u 0 150.26u {vdd} 155u {vdd} 155.01u 0
-+ 180.25u 0 180.26u {vdd} 185u {vdd} 185.01u 0
-+ 210.25u 0 210.26u {vdd} 215u {vdd} 215.01u 0
-+ 240.25u 0 240.26u {vdd} 245u {vdd} 245.01u 0)
++ 72.21u 0 72.22u {vdd} 74u {vdd} 74.01u 0
++ 104.71u 0 104.72u {vdd} 106.5u {vdd} 106.51u 0
++ 130.71u 0 130.72u {vdd} 132.5u {vdd} 132.51u 0
++ 156.71u 0 156.72u {vdd} 158.5u {vdd} 158.51u 0)
 vfast fast_s 0 0
 ra a_s a 1k
 rb b_s b 1k
@@ -62,7 +69,7 @@ cw_analog_ok analog_ok 0 30f
 
 .control
 save vdd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b sl sh pd pd_a analog_ok ref_fast
-tran 20n 250u
+tran 40n 162u
 
 let half = rail/2
 let tenth = rail/10
@@ -82,99 +89,104 @@ let d_p3t = v(vdd) - v(g_p3t)
 let d_p3b = v(g_p3b)
 set drives = ( d_s1 d_s2 d_s3 d_p1t d_p1b d_p2t d_p2b d_p3t d_p3b )
 
-* as formed during the ramp, from a 1 V rail to the first move
+* all-series from a 1 V rail to the first move
 let rail_up = -1
 meas tran rail_up when v(vdd)=1 rise=1
-if rail_up < 0
+if rail_up lt 0
   let failed = failed + 1
 end
-let ratio_s1 = d_s1 / (v(vdd) + 1e-3)
-let ratio_s2 = d_s2 / (v(vdd) + 1e-3)
-let ratio_s3 = d_s3 / (v(vdd) + 1e-3)
-let ratio_p1t = d_p1t / (v(vdd) + 1e-3)
-let ratio_p1b = d_p1b / (v(vdd) + 1e-3)
-let ratio_p2t = d_p2t / (v(vdd) + 1e-3)
-let ratio_p2b = d_p2b / (v(vdd) + 1e-3)
-let ratio_p3t = d_p3t / (v(vdd) + 1e-3)
-let ratio_p3b = d_p3b / (v(vdd) + 1e-3)
+let share_s1 = d_s1 / (v(vdd) + 1e-3)
+let share_s2 = d_s2 / (v(vdd) + 1e-3)
+let share_s3 = d_s3 / (v(vdd) + 1e-3)
+let share_p1t = d_p1t / (v(vdd) + 1e-3)
+let share_p1b = d_p1b / (v(vdd) + 1e-3)
+let share_p2t = d_p2t / (v(vdd) + 1e-3)
+let share_p2b = d_p2b / (v(vdd) + 1e-3)
+let share_p3t = d_p3t / (v(vdd) + 1e-3)
+let share_p3b = d_p3b / (v(vdd) + 1e-3)
 let poweron_as = 1
-foreach g ratio_s1 ratio_s2 ratio_s3
-  meas tran lowest min $g from=$&rail_up to=59.9u
-  if lowest < 0.8
+foreach g share_s1 share_s2 share_s3
+  meas tran lowest min $g from=$&rail_up to=47.9u
+  if lowest lt 0.8
     let poweron_as = 0
   end
 end
-foreach g ratio_p1t ratio_p1b ratio_p2t ratio_p2b ratio_p3t ratio_p3b
-  meas tran highest max $g from=$&rail_up to=59.9u
-  if highest > 0.2
+foreach g share_p1t share_p1b share_p2t share_p2b share_p3t share_p3b
+  meas tran highest max $g from=$&rail_up to=47.9u
+  if highest gt 0.2
     let poweron_as = 0
   end
 end
 
-* analog_ok before each move, ref_fast bypass until it
-foreach start 59.9e-6 179.9e-6 209.9e-6 239.9e-6
+* analog_ok before each move, and the reference bypass until it first rises
+foreach start 47.9e-6 71.9e-6 97.9e-6 130.4e-6 156.4e-6
   meas tran ok_now find v(analog_ok) at=$start
-  if ok_now < half
+  if ok_now lt half
     let failed = failed + 1
   end
 end
+let ok_at = -1
 meas tran ok_at when v(analog_ok)=$&half rise=1
-let before = ok_at - 0.2e-6
-let after = ok_at + 0.2e-6
-meas tran fast_before find v(ref_fast) at=$&before
-meas tran fast_after find v(ref_fast) at=$&after
-if fast_before < half or fast_after > half
+if ok_at lt 0 or ok_at gt 47.9e-6
   let failed = failed + 1
+else
+  let before = ok_at - 0.2e-6
+  let after = ok_at + 0.2e-6
+  meas tran fast_before find v(ref_fast) at=$&before
+  meas tran fast_after find v(ref_fast) at=$&after
+  if fast_before lt half or fast_after gt half
+    let failed = failed + 1
+  end
 end
 
-* every move, four with pd raised 250 ns after the decision
+* every move, the last four with pd raised inside the dead time
 let dead_lo = 1
 let dead_hi = 0
 let pd_moves_lost = 0
-foreach move 60e-6 90e-6 112.5e-6 130e-6 150e-6 180e-6 210e-6 240e-6
-  if $move = 60e-6 or $move = 150e-6
+foreach move 48e-6 72e-6 104.5e-6 130.5e-6 156.5e-6
+  if $move = 48e-6 or $move = 156.5e-6
     set breaking = ( d_s1 d_s2 )
     set making = ( d_p1t d_p1b d_p2t d_p2b )
   end
-  if $move = 90e-6 or $move = 180e-6
+  if $move = 72e-6
     set breaking = ( d_s3 )
     set making = ( d_p3t d_p3b )
   end
-  if $move = 112.5e-6 or $move = 210e-6
+  if $move = 104.5e-6
     set breaking = ( d_p3t d_p3b )
     set making = ( d_s3 )
   end
-  if $move = 130e-6 or $move = 240e-6
+  if $move = 130.5e-6
     set breaking = ( d_p1t d_p1b d_p2t d_p2b )
     set making = ( d_s1 d_s2 )
   end
-  let window = $move + 5e-6
+  let window = $move + 4e-6
 
   let brk_first = 1
   let brk_last = 0
   let brk_gone = 0
   foreach g $breaking
-    let edge = -1
-    meas tran edge when $g=$&half fall=1 td=$move
-    let gone = -1
-    meas tran gone when $g=$&tenth fall=1 td=$move
-    if edge < 0 or gone < 0 or edge > window
+    meas tran floor min $g from=$move to=$&window
+    if floor gt tenth
       let failed = failed + 1
+    else
+      meas tran edge when $g=$&half fall=1 td=$move
+      meas tran gone when $g=$&tenth fall=1 td=$move
+      let brk_first = min(brk_first, edge)
+      let brk_last = max(brk_last, edge)
+      let brk_gone = max(brk_gone, gone)
     end
-    let brk_first = min(brk_first, edge)
-    let brk_last = max(brk_last, edge)
-    let brk_gone = max(brk_gone, gone)
   end
 
   let made = 1
   foreach g $making
     meas tran peak max $g from=$move to=$&window
-    if peak < nearly
+    if peak lt nearly
       let made = 0
     end
   end
   if made = 0
-    if $move < 150e-6
+    if $move lt 72e-6
       let failed = failed + 1
     else
       let pd_moves_lost = pd_moves_lost + 1
@@ -184,9 +196,7 @@ foreach move 60e-6 90e-6 112.5e-6 130e-6 150e-6 180e-6 210e-6 240e-6
     let mak_last = 0
     let mak_start = 1
     foreach g $making
-      let edge = -1
       meas tran edge when $g=$&half rise=1 td=$move
-      let start = -1
       meas tran start when $g=$&tenth rise=1 td=$move
       let mak_first = min(mak_first, edge)
       let mak_last = max(mak_last, edge)
@@ -194,23 +204,33 @@ foreach move 60e-6 90e-6 112.5e-6 130e-6 150e-6 180e-6 210e-6 240e-6
     end
     let dead_lo = min(dead_lo, mak_first - brk_last)
     let dead_hi = max(dead_hi, mak_last - brk_first)
-    if mak_start < brk_gone
+    if mak_start lt brk_gone
       let overlaps = overlaps + 1
     end
-    print mak_first-brk_last mak_last-brk_first
   end
 
-  if $move >= 150e-6
-    let pd_edge = -1
-    meas tran pd_edge when v(pd)=$&half rise=1 td=$move
-    if pd_edge < brk_last + 100e-9 or pd_edge > brk_last + 300e-9
+  if $move ge 72e-6
+    meas tran pd_top max v(pd) from=$move to=$&window
+    if pd_top lt half
       let failed = failed + 1
-    end
-    if made = 1
-      let pd_a_edge = -1
-      meas tran pd_a_edge when v(pd_a)=$&half rise=1 td=$move
-      if pd_a_edge < mak_last
-        let pd_moves_lost = pd_moves_lost + 1
+    else
+      meas tran pd_edge when v(pd)=$&half rise=1 td=$move
+      if pd_edge lt brk_last + 100e-9 or pd_edge gt brk_last + 300e-9
+        let failed = failed + 1
+      end
+      if made = 1
+        if pd_edge gt mak_first
+          let failed = failed + 1
+        end
+        meas tran pd_a_top max v(pd_a) from=$move to=$&window
+        if pd_a_top lt half
+          let pd_moves_lost = pd_moves_lost + 1
+        else
+          meas tran pd_a_edge when v(pd_a)=$&half rise=1 td=$move
+          if pd_a_edge lt mak_last
+            let pd_moves_lost = pd_moves_lost + 1
+          end
+        end
       end
     end
   end
@@ -218,27 +238,28 @@ end
 let dead_min_ns = dead_lo * 1e9
 let dead_max_ns = dead_hi * 1e9
 
-* decisions that must leave the bank where it is
+* decisions that must leave the bank where it is: a glitch on a while blanked, then a low
+* with b high in series-parallel (applied under hold) and in all-parallel
 let illegal_moves = 0
 let blank_ignored = 1
 foreach span 1 2 3
   if $span = 1
-    let from = 62e-6
-    let to = 78e-6
+    let from = 50e-6
+    let to = 64e-6
   end
   if $span = 2
-    let from = 80e-6
-    let to = 88e-6
+    let from = 64e-6
+    let to = 71.9e-6
   end
   if $span = 3
-    let from = 104.9e-6
-    let to = 112e-6
+    let from = 97.9e-6
+    let to = 103.9e-6
   end
   let moved = 0
   foreach g $drives
     meas tran top max $g from=$&from to=$&to
     meas tran bottom min $g from=$&from to=$&to
-    if top - bottom > half
+    if top - bottom gt half
       let moved = 1
     end
   end
@@ -249,28 +270,25 @@ foreach span 1 2 3
   end
 end
 
-* state after each move, sl and sh
-foreach at 78e-6 104e-6 128e-6 148e-6 178e-6 208e-6 238e-6 249e-6
+* state before each move and at the end, as inner + 2 outer from sl and sh
+foreach at 47.9e-6 63.9e-6 71.9e-6 97.9e-6 103.9e-6 130.4e-6 156.4e-6 161.9e-6
   meas tran sl_now find v(sl) at=$at
   meas tran sh_now find v(sh) at=$at
-  let inner = sl_now > half
-  let outer = sh_now > half
-  if $at = 78e-6 or $at = 128e-6 or $at = 178e-6 or $at = 238e-6
-    let expected = 1
-  end
-  if $at = 104e-6 or $at = 208e-6
-    let expected = 3
-  end
-  if $at = 148e-6 or $at = 249e-6
+  let state = (sl_now gt half) + 2 * (sh_now gt half)
+  let expected = 1
+  if $at = 47.9e-6 or $at = 156.4e-6
     let expected = 0
   end
-  if inner + outer * 2 <> expected
+  if $at = 97.9e-6 or $at = 103.9e-6
+    let expected = 3
+  end
+  if state ne expected
     let failed = failed + 1
   end
 end
 
 echo "nonoverlap: $&failed failed checks, $&overlaps overlaps"
-if failed > 0 or overlaps > 0
+if failed gt 0 or overlaps gt 0
   let dead_min_ns = 0
   let dead_max_ns = 1e6
   let illegal_moves = 99

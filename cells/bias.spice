@@ -18,8 +18,8 @@ xn2a n2 vbn source vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xn2b n2 vbn source vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn2c n2 vbn source vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn2d n2 vbn source vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* sets i0, about 210k
-xr source vss vss rppd w=0.5u l=428u
+* sets i0 to 250 nA, about 212k
+xr source vss vss rppd w=0.5u l=412u
 
 * cascode gates from self-cascode pairs at i0/2
 * both hang on vbp alone, because a vbpc sink taken from vbn lets the core latch with the pmos
@@ -74,16 +74,20 @@ xctail ctail vbn vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.
 xcla ca ca vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclb cb ca vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcoff cb pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* slows the snap of rail_ok, which otherwise kicks vbg through xcb
+xcslow cb vss cap_cmim w=5u l=5u
 xclow low cb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcsink low vbn vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcclr low pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcset low pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * vbg detector, about 0.85 V
 xdetp absent vbp vdd vdd sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdetn absent vbg vss vss sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdetclr absent pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdetset absent pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * rail_ok = nor(low, absent, pd)
+* low and absent are preset high in power-down, so rail_ok stays low after a wake until both
+* the comparator and the vbg detector have seen a good rail
 xrp1 rp1 low vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrp2 rp2 absent rp1 vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrp3 rail_ok pd rp2 vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -93,11 +97,13 @@ xrn3 rail_ok pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u p
 xrbn railb rail_ok vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrbp railb rail_ok vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* logic supply detector, logic_off high while vddd is below about 0.5 V
+* logic supply detector, logic_off high while vddd is absent
 * a 25 nA copy of i0 against an nmos on vddd, so it costs nothing in power-down
-xlsrc lsrc vbp vdd vdd sg13_hv_pmos w=0.5u l=5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlsrcc lsense vbpc lsrc vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlpull lsense vddd vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the long pull-down needs about 0.67 V on vddd to sink 25 nA, which holds the trip point
+* between 0.55 V and 0.76 V over the corners
+xlsrc lsrc vbp vdd vdd sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlsrcc lsense vbpc lsrc vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlpull lsense vddd vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlclr lsense pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlhold lsense vss cap_cmim w=5u l=5u
 xlin1 lsense_n lsense vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u

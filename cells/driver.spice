@@ -1,9 +1,8 @@
-* bank switch driver: state latch, decode, timers, break-before-make, gate drivers
-
-* logic gates
+* logic gates, each with an estimated 5 fF of output wiring
 .subckt drv_inv a y vdd vss
 xn y a vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp y a vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cwire y vss 5f
 .ends drv_inv
 
 .subckt drv_nand2 a b y vdd vss
@@ -11,6 +10,7 @@ xna y a m1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnb m1 b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpa y a vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpb y b vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cwire y vss 5f
 .ends drv_nand2
 
 .subckt drv_nand3 a b c y vdd vss
@@ -20,6 +20,7 @@ xnc m2 c vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpa y a vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpb y b vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpc y c vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cwire y vss 5f
 .ends drv_nand3
 
 .subckt drv_nor2 a b y vdd vss
@@ -27,6 +28,7 @@ xna y a vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnb y b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpa m1 a vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpb y b m1 vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cwire y vss 5f
 .ends drv_nor2
 
 .subckt drv_nor3 a b c y vdd vss
@@ -36,6 +38,7 @@ xnc y c vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpa m1 a vdd vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpb m2 b m1 vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpc y c m2 vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+cwire y vss 5f
 .ends drv_nor3
 
 * gate level sense
@@ -43,6 +46,7 @@ xpc y c m2 vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * threshold near vdd/2, as the dead time is timed from there
 xn y a vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp y a vdd vdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+cwire y vss 5f
 .ends drv_sense
 
 * gate line drivers
@@ -62,25 +66,35 @@ xline m0 y vdd vss drv_line
 * non-overlap delay, rppd into cmim
 .subckt drv_delay in out vdd vss
 xinv in in_n vdd vss drv_inv
-xr in ramp vss rppd w=0.5u l=27.4u b=19
+* about 305 kohm into 2 pF, tripping near mid-rail, for 450 ns of dead time
+xr in ramp vss rppd w=0.5u l=29.4u b=19
 xc ramp vss cap_cmim w=36.5u l=36.5u
 * fast reset so that a short break leaves no charge behind
 xrst ramp in_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdet ramp ramp_n vdd vss drv_sense
+* the detector snaps the ramp to the rail once it trips, so the slow crossing is brief
+xsnap ramp ramp_n vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xout ramp_n out vdd vss drv_inv
 .ends drv_delay
 
 * bias current timer
 .subckt drv_timer run reset done vdd vss vbp vbpc
-xinv run run_n vdd vss drv_inv
-xsw top run_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgate run det charge_n vdd vss drv_nand2
+xsw top charge_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmir mid vbp top vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcas ramp vbpc mid vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xc ramp vss cap_cmim w=45u l=45u
+* 3.8 pF reaches the nmos threshold in about 10 us at the bias current
+xc ramp vss cap_cmim w=50u l=50u
 xrst ramp reset vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * weak pull-up puts the trip point near the nmos threshold, whatever the rail
 xdn det ramp vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdp det ramp vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* once tripped, the mirror stops and the ramp is taken to the rail, which leaves no current in
+* the weak pull-up, and done holds det low until the timer stops
+xsnap ramp det vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlock1 det done lock vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlock2 lock run vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cwire det vss 5f
 xout det done vdd vss drv_inv
 .ends drv_timer
 
@@ -157,6 +171,15 @@ xpo2 p1t_low p2t_low pb_high parallel_off vdd vss drv_nor3
 xp3o1 p3b_low p3b_high vdd vss drv_inv
 xp3o2 p3t_low p3b_high p3_off vdd vss drv_nor2
 
+* making edges arrived
+xsm1 s1_low s2_high series_made_n vdd vss drv_nand2
+xpm1 p1b_low p2b_low pb_both_high vdd vss drv_nor2
+xpm2 p1t_low p2t_low pb_both_high parallel_made_n vdd vss drv_nand3
+xim1 series_made_n parallel_made_n inner_made vdd vss drv_nand2
+xp3m1 p3t_low p3b_high p3_made_n vdd vss drv_nand2
+xom1 s3_low p3_made_n outer_made vdd vss drv_nand2
+xmd1 inner_made outer_made made_n vdd vss drv_nand2
+
 * non-overlap delays
 xdser series_off series_clear vdd vss drv_delay
 xdpar parallel_off parallel_clear vdd vss drv_delay
@@ -190,7 +213,7 @@ xlp2b parallel_on g_p2b vdd vss drv_line
 xlp3t p3_on g_p3t vdd vss drv_line_n
 xlp3b p3_on g_p3b vdd vss drv_line
 
-* power-on pulls toward all-series
+* weak power-on pulls toward all-series, which the line drivers override
 xus1 g_s1 power_on vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xus2 g_s2 power_on_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xus3 g_s3 power_on_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -205,17 +228,16 @@ xup3b g_p3b power_on vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u
 xsl1 inner_n sl vdd vss drv_inv
 xsh1 outer_n sh vdd vss drv_inv
 xrf1 fast fast_n vdd vss drv_inv
-xrf2 fast_n settled ref_fast_n vdd vss drv_nand2
-xrf3 ref_fast_n ref_fast vdd vss drv_inv
+xrf2 fast_n settled ref_fast vdd vss drv_nand2
 xao1 bias_ok rail_ok settled analog_ok_n vdd vss drv_nand3
 xao2 analog_ok_n analog_ok vdd vss drv_inv
 
-* pd_a rises only once both groups are idle, and a few gates after pd, so a move that
-* starts in the same instant still holds it low
+* pd_a waits for the making gates of a move in progress, and a few gates after pd, so that a
+* move starting in the same instant still holds it low
 xpd1 pd pd_1 vdd vss drv_inv
 xpd2 pd_1 pd_2 vdd vss drv_inv
 xpd3 pd_2 pd_3 vdd vss drv_inv
-xpd4 pd_3 pd_late vdd vss drv_inv
-xpd5 pd_late idle pd_a_n vdd vss drv_nand2
+xpd4 pd_3 moving made_n pd_go vdd vss drv_nor3
+xpd5 pd_go pd_a_n vdd vss drv_inv
 xpd6 pd_a_n pd_a vdd vss drv_inv
 .ends driver

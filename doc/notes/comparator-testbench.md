@@ -1,0 +1,34 @@
+# Comparator testbench method
+
+## Failure
+
+The trip points were first taken from DC sweeps of the tap. The operating point of the bias,
+bandgap and comparator together does not converge from zero: the npn13G2 devices return NaN
+on the first iterations and ngspice falls back to a transient operating point that leaves the
+bandgap at 2.3 V. Node sets made it converge at 2.6 V only. A single long transient that moved
+the stimulus between stops then failed too: resuming a stopped transient after an alter
+aborted with "Timestep too small" within 10 ns in about half of the runs.
+
+## Fix
+
+Every stimulus is a piecewise-linear wave that the control section writes before each of four
+transients, and each transient starts from the power-down state of the reference, which always
+converges:
+
+| run | content |
+|---|---|
+| 1 | supply current with the output low and high; coarse ramps at 2 mV/us for codes 32, 0 and 63 |
+| 2 | half-LSB cell current with short low and high; short-mode decisions around the predicted calibration code; fine ramps at 0.25 mV/us for 12 codes |
+| 3 | fine ramp at the calibrated code; two wakes; fine ramps for codes 32 and 8 at rails of 1.75 V and 3.5 V |
+| 4 | six rail steps, 1.75 V to 3.5 V and back with 2 us edges |
+
+A trip point is the mean of the tap, against vref, at the output's rising crossing of an up
+ramp and its falling crossing of the down ramp that follows, so the decision delay cancels.
+The transients need a charge tolerance of 1e-16 C, a 40 ns maximum step and a 1 Tohm shunt on
+every node; without them the run stops with "Timestep too small" at a fast edge of the
+comparator, most often reported on the bandgap's npn13G2. A run that stops early voids the
+figures.
+
+The parameter reference_stand_in = 1 replaces the bandgap by its settled output behind the
+same 7 Mohm and 3 pF. It exists because the bandgap's npn13G2 still stops some runs at 1.75 V
+and at slow_cold; the figures of such a run do not use the real reference.
