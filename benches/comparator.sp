@@ -1,8 +1,8 @@
 comparator: trim dac transfer, half-lsb cell, calibration, current, wake and rail step
-.param rail = {vdd}
 .csparam rail = {vdd}
 
 * every stimulus is a piecewise-linear wave that the control section writes before each run
+
 * rail, and the comparator on its own supply branch for its current
 vrail vdd 0 pwl(0 {vdd} 1 {vdd})
 vsupply vdd vdd_comp 0
@@ -118,7 +118,7 @@ compose check_seg values 0 0 0 0 0
 compose check_code values 0 0 0 0 0
 compose rail_seg values 0 0 0 0
 compose wake_seg values 0 0
-compose case_code values 32 32 32 32 8 8
+compose case_code values 32 32 32 32 19 19
 compose case_above values 1 0 1 0 1 0
 compose case_overdrive values 0.02 0.02 0.005 0.005 0.005 0.005
 compose case_seg values 0 0 0 0 0 0
@@ -333,8 +333,8 @@ foreach run 1 2 3 4
     end
   end
 
-  * run 3: trip points of codes 32 and 8 at rails of 1.75 V and 3.5 V, the rail moving at
-  * 0.1 V/us between them
+  * run 3: trip points of codes 32 and 19 at rails of 1.75 V and 3.5 V, the rail moving at
+  * 0.1 V/us between them; code 19 is the trim for a raw offset of 20 mV
   if $run = 3
     foreach rail_level 1.75 3.5
       let dur = abs($rail_level - rail_to) / 0.1e6 + 1u
@@ -352,9 +352,9 @@ foreach run 1 2 3 4
       let seg_rail[ns] = rail_to
       let t_now = t_now + dur
       let ns = ns + 1
-      foreach rail_code 32 8
+      foreach rail_code 32 19
         let code = $rail_code
-        let centre = vref_run + trips[code]
+        let centre = vref_run + trips[16] + (code - 16) * (trips[32] - trips[16]) / 16
         let rail_seg[rails] = ns
         foreach part 0 1 2
           if $part = 0
@@ -388,7 +388,7 @@ foreach run 1 2 3 4
   end
 
   * run 4: rail steps from 1.75 V to 3.5 V and back with 2 us edges, the tap held beyond the
-  * trip point of both rails
+  * trip point of both rails, at codes 32 and 19
   if $run = 4
     let dur = abs(1.75 - rail_to) / 0.1e6 + 1u
     let rail_to = 1.75

@@ -227,13 +227,13 @@ set keep_vref_follow_wake_mv = "$&vref_follow_wake_mv"
 set keep_rail_wake_glitch = "$&rail_wake_glitch"
 
 * copy b on its own, copy a held at zero
-* steps of 2 us at most, as the rail_ok snap at 1.65 V otherwise stalls the solver in the npn core
+* steps of 1 us at most, as the rail_ok snap at 1.65 V otherwise stalls the solver in the npn core
 alter @vrail_a[pwl] = [ 0 0 10u 0 ]
 alter @vlogic_a[pwl] = [ 0 0 10u 0 ]
 alter @vpd_a[pwl] = [ 0 0 10u 0 ]
 alter @vfast_a[pwl] = [ 0 0 10u 0 ]
 alter @vrail_b[pwl] = [ 0 0 10m $&rail ]
-tran 1u 10.5m 0 2u
+tran 1u 10.5m 0 1u
 let failed = $failed_a
 let bias_ok = $bias_ok_a
 let ref_ok = $ref_ok_a

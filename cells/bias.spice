@@ -32,6 +32,15 @@ xnmb nsink vbnc vss vss sg13_hv_nmos w=2u l=30u as=0.68p ad=0.68p ps=4.68u pd=4.
 xpct vbpc vbpc pself vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpcb pself vbpc vdd vdd sg13_hv_pmos w=4u l=24u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* rail-step hold, 2 pF each
+* A falling rail edge of 0.9 V/us outruns the i0 pull-down of vbp against its wire and load
+* capacitance to ground, and vbn follows the lost current. The mim capacitors keep the pmos
+* gates on the rail and the nmos gates on vss through the 2 us edge.
+xholdp vdd vbp cap_cmim w=36u l=36u
+xholdpc vdd vbpc cap_cmim w=36u l=36u
+xholdn vbn vss cap_cmim w=36u l=36u
+xholdnc vbnc vss cap_cmim w=36u l=36u
+
 * power-down clamps
 xoffp vbp pdb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoffpc vbpc pdb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -74,7 +83,7 @@ xctail ctail vbn vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.
 xcla ca ca vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclb cb ca vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcoff cb pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* slows the snap of rail_ok, which otherwise kicks vbg through xcb
+* slows the rail_ok snap, whose kick through xcb into vbg otherwise stalls ngspice in the npn core
 xcslow cb vss cap_cmim w=5u l=5u
 xclow low cb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcsink low vbn vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -22,24 +22,15 @@ xfip fast_n fast vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=
 * shunt clamp at vbn plus a pmos threshold, and a discharge in power-down so the up-shifter
 * never sees half-level gates
 xpdclamp vclamp pd vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xshunt vss vbn_f vclamp vclamp sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xshunt vss vbn vclamp vclamp sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * core supply decoupling
 xdecouple vclamp vss cap_cmim w=36u l=36u
 
-* vbn and vbnc filtered through weakly-on nmos resistors, so a rail step that shakes the
-* bias does not move the pair's tail; fast bypasses them at a wake
-xfiltn vbn vclamp vbn_f vss sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfiltnc vbnc vclamp vbnc_f vss sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcfiltn vbn_f vss cap_cmim w=18u l=18u
-xcfiltnc vbnc_f vss cap_cmim w=18u l=18u
-xbypn vbn fast_c vbn_f vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbypnc vbnc fast_c vbnc_f vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
 * core bias line
 xpb pbias pbias vclamp vclamp sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpbc pbias vbnc_f pbsink vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpbn pbsink vbn_f vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpbc pbias vbnc pbsink vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpbn pbsink vbn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input switches
 xswin inp short_cn input vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -39,7 +39,28 @@ host's 1.2 V supply (VDDD).
 
 ## Results
 
-RESULTS_TABLE
+The figures below are at the typical corner unless a corner is named. Each names the run
+that made it. Rows not yet met, and rows whose bench has not completed a run, stand in
+signoff/pending, where the reason for each is given.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| function_typ (system.errors) | 0 | no figure: the run stops at about 0.12 ms with "timestep too small" in the bandgap's npn13G2 while the rail comes up from rest | scratch run of benches/system.sp at tt, options as in signoff/illas.toml (pending) |
+| offset_cal, offset_raw (cal_offset) | 2.5 mV, 48 mV | no figure: one run takes more than 10 minutes at tt | scratch run of benches/cal_offset.sp (pending) |
+| nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 445 ns, 449 ns at 3.6 V | `signoff sim ... nonoverlap --corner tt --at vdd=3.6` |
+| illegal_moves, pd_moves_lost (own figures, not yet rows) | 0 | 0, 0 at 3.6 V | same run |
+| ref_drift (tc_ppm) | 60 ppm/C | 1.11 at 1.7 V, 0.89 at 3.6 V, fast_hot | `signoff sim ... ref_drift --corner fast_hot --at vdd=1.7` and `--at vdd=3.6` |
+| VBG, VREF (ref_drift) | none | 1.023 V, 0.4012 V, fast_hot | same runs |
+| ref_stability (pm_deg) | 45 deg | 72.0 deg, slow_cold | `signoff sim ... ref_loop --corner slow_cold` |
+| ref_psrr (psrr_10k_db) | 40 dB, stretch | 71.5 dB, fast_hot | `signoff sim ... ref_psrr --corner fast_hot` |
+| bias_startup, ref_startup | 1 | 1, 1 | `signoff sim ... startup --corner tt` |
+| active_current (i_active_ua) | 20 uA | 8.97 uA, worst of inputs below, between and above their trip points | scratch run of benches/supply_current.sp at tt and 3.6 V |
+| pd_current (i_pd_na) | 50 nA, stretch | 0.42 nA at tt, 3.6 V; not yet run at fast_hot | same run |
+| step_immunity, cold_start, wake and the own rows | see signoff/illas.toml | no figure yet | pending |
+
+The comparator's own bench (benches/comparator.sp, not yet a row) gave at tt and 2.6 V a trim
+step of 1.515 mV, a DNL of 0.043 LSB, a span of -48.4 mV to +47.1 mV, a half-LSB shift of
+0.72 mV and 1.91 uA for one comparator (scratch run of that bench).
 
 ## Use
 
@@ -66,4 +87,14 @@ fails when any of the others is absent.
 
 ## Bench run times
 
-RUN_TIMES
+One run at tt, single-threaded ngspice, on this machine:
+
+| Bench | Time | Note |
+|---|---|---|
+| system | about 10 min to the stop at 0.12 ms | transistor-level logic |
+| cal_offset | more than 10 min, stopped | d_cosim logic; 60 runs in CI, so the bench has a 4-minute budget and fails |
+| supply_current | 6.0 min | d_cosim logic, at 3.6 V |
+| nonoverlap, ref_drift, ref_psrr, ref_loop, startup | see doc/notes | block benches |
+
+The whole of CI has not yet finished within 30 minutes on 8 cores. The cause is the cost of the
+transistor-level logic and of `trtol=1`, which the bandgap start-up needs (doc/notes).

@@ -4,7 +4,7 @@
 
 The comparator is used twice, once on each divider tap. Its analog part runs from a core
 supply (VCLAMP) that is fed by eight copies of the bias current from the rail and held near
-1.4 V at the typical corner by a shunt PMOS whose gate sits at VBN. The pair, the gain stage,
+1.37 V at the typical corner by a shunt PMOS whose gate sits at VBN. The pair, the gain stage,
 the trim DAC and its reference, and the gate drive of every internal switch hang on that
 supply, so a rail step reaches them only through the current source. Only the restoring stage
 and the output buffer see the rail.
@@ -19,7 +19,9 @@ and the output buffer see the rail.
 
 The tail, the gain-stage source and the OTA tail are mirrored from a PMOS diode on VCLAMP
 whose current comes from VBN, so they follow VCLAMP and hold their currents when it moves.
-VCLAMP has a 2 pF cap_cmim to ground.
+VCLAMP has 2 pF of cap_cmim to ground. The OTA loop has 46 dB of gain at DC and crosses unity
+at 280 kHz with 70 degrees of phase margin at the typical corner (loop broken at the OTA's
+input, comparator alone with ideal bias lines).
 
 ## Ports
 
@@ -34,6 +36,9 @@ VCLAMP has a 2 pF cap_cmim to ground.
 | fast | input | rail | high raises the DAC reference current tenfold |
 | t5 to t0 | input | rail | trim code, t5 inverted |
 | vbp, vbpc, vbn, vbnc | input | bias | from the bias block, I0 = 250 nA |
+
+The comparator loads VBP and VBPC with two 32/2 um and two 32/1 um PMOS gates, and takes
+eight I0 from the rail, sixteen while FAST is high.
 
 ## Trim DAC
 
@@ -50,7 +55,8 @@ gm. At the typical corner Iu is 4.4 nA, gm is 5.9 uS, and the step is 1.52 mV.
 
 The calibration runs with short high and keeps a bit while out is high. The half-LSB unit then
 moves the trip point up by half a step when short opens, so the search rounds instead of
-truncating.
+truncating. After a change of code with short high, the output settles in 0.5 us to 0.6 us
+for a net input of 0.4 mV to 1 mV at the typical corner.
 
 FAST adds eight bias currents to the core supply, nine reference currents to the DAC's gate
 line and a short diode (8.4/10 um) that holds the line at the same voltage as the 32-unit
@@ -60,10 +66,10 @@ reference diode at the typical corner. The gate line carries about 11 pF.
 
 The pair (8/4 um, 4.5 mV um) gives 1.12 mV for the difference of the two devices, and the load
 (2/8 um, 7 mV um) gives 2.47 mV scaled by the load-to-pair gm ratio of 0.55, so the raw offset
-has a sigma of 1.8 mV (3 sigma of 5.3 mV, against a span of 48 mV). A unit of the DAC has a
-current sigma of 1.0 % (gm/I of 10 per volt), which gives a sigma of 0.08 LSB for the step at
-the major carry, 0.25 LSB at 3 sigma. These are estimates from the kit's coefficients; the
-mismatch runs have not been made.
+has a sigma of 1.8 mV, 5.3 mV at 3 sigma, well inside the design target of 20 mV and the span
+of 48 mV. A unit of the DAC has a current sigma of 1.0 % (gm/I of 10 per volt), which gives a
+sigma of 0.08 LSB for the step at the major carry, 0.25 LSB at 3 sigma. These are estimates
+from the kit's coefficients; no mismatch run has been made.
 
 ## Power-down and wake
 
@@ -76,21 +82,28 @@ Note that the pair's common source falls by about 0.9 V in power-down and rises 
 wake, which moves vref by up to 20 mV through the gate of the reference-side device. The
 reference's fast-settle bypass, which follows FAST, removes this within a few microseconds.
 
-## Results at the typical corner
+## Results
 
-Schematic, 2.6 V, 27 C, real bias and bandgap. The trip points are taken against vref from
-up and down ramps of the tap at 0.25 mV/us, averaged so the decision delay cancels.
+Schematic, real bias and bandgap, comparator testbench. The trip points are taken against vref
+from up and down ramps of the tap at 0.25 mV/us, averaged so the decision delay cancels. The
+rail-step and wake cases are described in the testbench note.
 
-| figure | value | unit |
-|---|---|---|
-| trim_lsb_mv | 1.515 | mV |
-| trim_dnl_lsb | 0.041 | LSB |
-| span_low_mv, span_high_mv | -48.33, +47.08 | mV |
-| half_lsb_mv | 0.726 | mV |
-| trip_mid_mv (Vos + LSB/2) | 0.97 | mV |
-| rail_shift_mv, trip at 3.5 V against 1.75 V | 0.26 | mV |
-| cal_code, cal_residual_mv | 31, -0.48 | code, mV |
-| i_comp_ua | 1.91 | uA |
-| i_pd_na | 0.22 | nA |
-| t_decision_us, code 8 and 5 mV beyond its trip point | 21.0 | us |
-| step_false_20mv, step_false_5mv | 0, 0 | count |
+| figure | tt, 2.6 V | slow_cold, 1.7 V (reference stand-in) | unit |
+|---|---|---|---|
+| trim_lsb_mv | 1.515 | 1.477 | mV |
+| trim_dnl_lsb | 0.040 | 0.053 | LSB |
+| span_low_mv | -48.37 | -47.13 | mV |
+| span_high_mv | +47.08 | +45.90 | mV |
+| half_lsb_mv | 0.728 | 0.699 | mV |
+| trip_mid_mv (Vos + LSB/2) | 0.98 | 0.84 | mV |
+| rail_shift_mv, trip at 3.5 V against 1.75 V | 0.14 | 0.12 | mV |
+| cal_code | 31 | 31 | code |
+| cal_residual_mv | -0.48 | -0.54 | mV |
+| i_comp_ua | 1.91 | 1.47 | uA |
+| i_pd_na | 0.22 | 0.14 | nA |
+| t_decision_us | 20.7 | 20.7 | us |
+| step_false_20mv | 0 | 0 | count |
+| step_false_5mv | 0 | 0 | count |
+
+At slow_cold the span falls 1 mV short of 48 mV on the high side, because the step is 3 %
+small there.

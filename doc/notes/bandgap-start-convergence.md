@@ -1,0 +1,33 @@
+# Bandgap stop during the rail ramp
+
+## Failure
+
+Every run of the whole monitor stops with "timestep too small" on the bandgap's npn13G2 (xq1)
+while the rail comes up, although the bandgap itself has started by then:
+
+| run | stop |
+|---|---|
+| system from rest, tt, `reltol=1e-4 method=gear` | 0.095 ms, rail near 1.3 V |
+| system from rest, tt, with `trtol=1` as well | 0.119 ms |
+| supply_current with d_cosim logic, 10 us ramp to 3.6 V | 2.8 us |
+| rail-domain part alone (illas_analog with gate loads), 10 us ramp to 3.6 V | 4.2 us |
+
+The bias and bandgap alone pass the same ramps, and so do they with both comparators added.
+Adding the driver brings the stop back, with VBG, VBP and BIAS_OK all settled just before it,
+so the trigger is an event in the driver rather than the bandgap's own start-up. Self-heating
+of the npn13G2 was already off.
+
+## What was tried
+
+On the 20 us ramp of the rail-domain part: `method=trap`, `maxord=2`, `abstol=1e-10` and
+`gmin=1e-11` stop as before; `rshunt=1e10` and `gmin=1e-10` move the stop later; `vntol=1e-5`
+cures the bias, bandgap and driver case but not the whole rail-domain part; `trtol=1` cures
+both. signoff/illas.toml now sets `trtol=1`, which roughly doubles the time points. The whole
+system still stops at 0.119 ms.
+
+## Still open
+
+The driver event that sets it off has not been found. The next step is to record the driver's
+gate lines, its timers and PD_A over the last microsecond before the stop, and to look at the
+supply current of the big gate drivers, whose edges reach the bandgap only through the shared
+rail and bias lines.
