@@ -49,8 +49,8 @@ signoff/pending, where the reason for each is given.
 | offset_cal, offset_raw (cal_offset) | 2.5 mV, 48 mV | no figure: one run takes more than 10 minutes at tt | scratch run of benches/cal_offset.sp (pending) |
 | nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 445 ns, 449 ns at 3.6 V | `signoff sim ... nonoverlap --corner tt --at vdd=3.6` |
 | illegal_moves, pd_moves_lost (own figures, not yet rows) | 0 | 0, 0 at 3.6 V | same run |
-| ref_drift (tc_ppm) | 60 ppm/C | 1.11 at 1.7 V, 0.89 at 3.6 V, fast_hot | `signoff sim ... ref_drift --corner fast_hot --at vdd=1.7` and `--at vdd=3.6` |
-| VBG, VREF (ref_drift) | none | 1.023 V, 0.4012 V, fast_hot | same runs |
+| ref_drift (tc_ppm) | 60 ppm/C | 3.95 at 1.7 V, 4.54 at 3.6 V; 1.11 and 0.89 at fast_hot | tt: the unfinished CI run of commit a39be8f; fast_hot: `signoff sim ... ref_drift --corner fast_hot --at vdd=1.7` and `--at vdd=3.6` |
+| VBG, VREF (ref_drift) | none | 1.022 V, 0.4007 V | tt, the same CI run |
 | ref_stability (pm_deg) | 45 deg | 72.0 deg, slow_cold | `signoff sim ... ref_loop --corner slow_cold` |
 | ref_psrr (psrr_10k_db) | 40 dB, stretch | 71.5 dB, fast_hot | `signoff sim ... ref_psrr --corner fast_hot` |
 | bias_startup, ref_startup | 1 | 1, 1 | `signoff sim ... startup --corner tt` |
