@@ -47,15 +47,15 @@ signoff/pending, where the reason for each is given.
 |---|---|---|---|
 | function_typ (system.errors) | 0 | no figure: the run stops at about 0.12 ms with "timestep too small" in the bandgap's npn13G2 while the rail comes up from rest | scratch run of benches/system.sp at tt, options as in signoff/illas.toml (pending) |
 | offset_cal, offset_raw (cal_offset) | 2.5 mV, 48 mV | no figure: one run takes more than 10 minutes at tt | scratch run of benches/cal_offset.sp (pending) |
-| nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 445 ns, 449 ns at 3.6 V | `signoff sim ... nonoverlap --corner tt --at vdd=3.6` |
-| illegal_moves, pd_moves_lost (own figures, not yet rows) | 0 | 0, 0 at 3.6 V | same run |
+| nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 449.9 ns, 456.9 ns at 1.7 V; 445.2 ns, 449.0 ns at 3.6 V | the unfinished CI run of commit a39be8f |
+| illegal_moves, pd_moves_lost (own figures, not yet rows) | 0 | 0, 0 at both rails | same run |
 | ref_drift (tc_ppm) | 60 ppm/C | 3.95 at 1.7 V, 4.54 at 3.6 V; 1.11 and 0.89 at fast_hot | tt: the unfinished CI run of commit a39be8f; fast_hot: `signoff sim ... ref_drift --corner fast_hot --at vdd=1.7` and `--at vdd=3.6` |
 | VBG, VREF (ref_drift) | none | 1.022 V, 0.4007 V | tt, the same CI run |
 | ref_stability (pm_deg) | 45 deg | 72.0 deg, slow_cold | `signoff sim ... ref_loop --corner slow_cold` |
 | ref_psrr (psrr_10k_db) | 40 dB, stretch | 71.5 dB, fast_hot | `signoff sim ... ref_psrr --corner fast_hot` |
 | bias_startup, ref_startup | 1 | 1, 1 | `signoff sim ... startup --corner tt` |
-| active_current (i_active_ua) | 20 uA | 8.97 uA, worst of inputs below, between and above their trip points | scratch run of benches/supply_current.sp at tt and 3.6 V |
-| pd_current (i_pd_na) | 50 nA, stretch | 0.42 nA at tt, 3.6 V; not yet run at fast_hot | same run |
+| active_current (i_active_ua) | 20 uA | 8.97 uA at 3.6 V, worst of inputs below, between and above their trip points | the unfinished CI run of commit a39be8f |
+| pd_current (i_pd_na) | 50 nA, stretch | 13.3 nA at fast_hot (0.49 nA at tt, 3.6 V) | same run |
 | step_immunity, cold_start, wake and the own rows | see signoff/illas.toml | no figure yet | pending |
 
 The comparator's own bench (benches/comparator.sp, not yet a row) gave at tt and 2.6 V a trim
