@@ -25,9 +25,13 @@ cures the bias, bandgap and driver case but not the whole rail-domain part; `trt
 both. signoff/illas.toml now sets `trtol=1`, which roughly doubles the time points. The whole
 system still stops at 0.119 ms.
 
+The driver's block bench found the mechanism. The kit's MOS and resistor models have no Newton
+limiting, so a fast driver edge that starts inside a long time step can drive the solution to
+NaN, and the stop is then reported on whichever device fails first. `chgtol=1e-16` with a
+40 ns maximum step, and without `trtol=1`, runs the 20 us ramp of the rail-domain part
+through to the end (scratch run, tt).
+
 ## Still open
 
-The driver event that sets it off has not been found. The next step is to record the driver's
-gate lines, its timers and PD_A over the last microsecond before the stop, and to look at the
-supply current of the big gate drivers, whose edges reach the bandgap only through the shared
-rail and bias lines.
+The whole system has not yet been run with `chgtol=1e-16` and a 40 ns maximum step. That run,
+and the cost of the shorter step in every deck that contains the driver, are the next step.

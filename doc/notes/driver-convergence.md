@@ -34,9 +34,13 @@ their own: gmin of 1e-11, up to 200 Newton iterations a point, RELTOL of 1e-3, l
 VNTOL, RSHUNT from 1e9 to 1e12 ohm, the KLU solver, trapezoidal integration and a 5 ns maximum
 step. Backward Euler (maxord of 1) ran both rails through but took 9 and 14 minutes.
 
-The cost is run time. On a shared machine the bench takes about 4.5 minutes at 1.7 V and 5.5
-minutes at 3.6 V at the typical corner, and about 9 minutes at the slow corner, against an aim
-of 3 minutes. About a third of the 204 us simulated is spent waiting for VBG to come back down
-after each of the three wakes, which takes about 24 us at 1.7 V before RAIL_OK returns.
+The cost is run time. With the configuration's options (RELTOL of 1e-4, Gear and TRTOL of 1) the
+bench takes 329 s at 1.7 V and 397 s at 3.6 V at the typical corner, against an aim of 3
+minutes. Each break or make edge costs 1000 to 2000 time points within 100 ns, and each
+power-down and restart about 2000 more, while the quiet stretches run at the 40 ns maximum step.
+The bench bank adds nothing measurable: the same run with 2 pF gate loads in its place took as
+many points. With TRTOL at its default the same events cost about half as many points. A charge
+tolerance of 1e-15 C cut the points by about a third at 3.6 V and also ran through at 1.7 V at
+the typical corner, but has not been run at the other corners.
 
 Any deck that contains the driver needs the same charge tolerance.
