@@ -1,4 +1,4 @@
-ref_drift: untrimmed drift of vref from -20 to 85 C, with the bias, its currents and thresholds
+ref_drift: untrimmed drift of vref from -20 to 85 C, with the bias and the currents of both blocks
 .csparam rail = {vdd}
 
 * rail, each block through its own ammeter
@@ -57,19 +57,9 @@ cw_vbnc vbnc 0 80f
 .control
 optran 1 1 1 0 10u 0
 
-* logic_off against the logic supply
-dc vlogic 0 1.3 0.005
-let off_level = v(logic_off) - rail/2
-let off_cross = -1
-meas dc off_cross when off_level=0 fall=1
-
 * temperature sweep from the hot end, where the operating point is easiest
 dc temp 85 -20 -1
 let failed = 0
-let logic_off_v = dc1.off_cross
-if logic_off_v < 0
-  let failed = failed + 1
-end
 let points = length(v(vref))
 if points < 106
   let failed = failed + 1
@@ -110,7 +100,6 @@ if failed = 0
   echo "i0_na = $&i0_na"
   echo "i_bias_ua = $&i_bias_ua"
   echo "i_bandgap_ua = $&i_bandgap_ua"
-  echo "logic_off_v = $&logic_off_v"
 end
 .endc
 .end

@@ -49,9 +49,10 @@ cw_vbn vbn 0 80f
 cw_vbnc vbnc 0 80f
 
 * Newton fails now and then on the many nA nodes, and ngspice then falls back to a transient
-* operating point that spoils small-signal results. A 100 GOhm shunt on every node and finer
-* gmin steps avoid that, and the fallback is switched off so that a failure stops the run.
-.options rshunt=1e11 gminfactor=3
+* operating point that spoils small-signal results. A 10 GOhm shunt on every node and finer gmin
+* steps avoid that over the whole corner range, and the fallback is switched off so that a failure
+* stops the run. The shunt is four decades above the highest loop node impedance.
+.options rshunt=1e10 gminfactor=3
 
 .control
 optran 1 1 1 0 10u 0

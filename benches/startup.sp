@@ -3,11 +3,12 @@ startup: the bias and the reference leave their zero-current state on a 10 us an
 .csparam rail = {vdd}
 
 * copy a: 10 us ramp with fast low, power-down from 400 us to 500 us, then a wake with fast held
-* high for 16 us as the logic does
+* high for 16 us as the logic does; the logic supply drops at 600 us and ramps back to 1.32 V
+* by 880 us for the logic_off threshold
 vrail_a vdd_a 0 pwl(0 0 10u {vdd})
 vbias_supply_a vdd_a vdd_bias_a 0
 vref_supply_a vdd_a vdd_ref_a 0
-vlogic_a logic_s_a 0 pwl(0 0 10u {vddd})
+vlogic_a logic_s_a 0 pwl(0 0 10u {vddd} 600u {vddd} 601u 0 880u 1.32)
 rlogic_a logic_s_a vddd_a 1k
 vpd_a pd_s_a 0 pwl(0 0 400u 0 400.01u {vdd} 500u {vdd} 500.01u 0)
 rpd_a pd_s_a pd_a 1k
@@ -94,7 +95,7 @@ cw_vbn_b vbn_b 0 80f
 cw_vbnc_b vbnc_b 0 80f
 
 .control
-save vdd_a vbg_a vref_a bias_ok_a rail_ok_a logic_off_a i(vi0_a)
+save vdd_a vddd_a vbg_a vref_a bias_ok_a rail_ok_a logic_off_a i(vi0_a)
 save vdd_b vbg_b vref_b bias_ok_b rail_ok_b i(vi0_b)
 
 * copy a on its own, copy b held at zero
@@ -199,6 +200,22 @@ if rail_wake < 0 or vref_wake_fine < 0
   let failed = failed + 1
 end
 
+* logic_off high with the logic supply gone, low again above its threshold
+let off_a = v(logic_off_a) - v(vdd_a)/2
+let off_absent = -1
+meas tran off_absent find off_a at=650u
+let off_back = 1
+meas tran off_back find off_a at=890u
+let off_fall = -1
+meas tran off_fall when off_a=0 fall=last from=601u to=890u
+let logic_off_v = -1
+if off_fall > 0
+  meas tran logic_off_v find v(vddd_a) at=$&off_fall
+end
+if off_absent < 0 or off_back > 0 or logic_off_v < 0
+  let failed = failed + 1
+end
+
 * rail_ok rises once, and only after the reference is back
 let rail_wake_glitch = 0
 if rail_wake_first < rail_wake or rail_wake_first < 0
@@ -225,6 +242,7 @@ set keep_t_vref_wake_us = "$&t_vref_wake_us"
 set keep_t_vref_fine_wake_us = "$&t_vref_fine_wake_us"
 set keep_vref_follow_wake_mv = "$&vref_follow_wake_mv"
 set keep_rail_wake_glitch = "$&rail_wake_glitch"
+set keep_logic_off_v = "$&logic_off_v"
 
 * copy b on its own, copy a held at zero
 * steps of 1 us at most, as the rail_ok snap at 1.65 V otherwise stalls the solver in the npn core
@@ -292,6 +310,7 @@ if failed = 0
   echo "t_vref_fine_wake_us = $keep_t_vref_fine_wake_us"
   echo "vref_follow_wake_mv = $keep_vref_follow_wake_mv"
   echo "rail_wake_glitch = $keep_rail_wake_glitch"
+  echo "logic_off_v = $keep_logic_off_v"
   echo "t_bias_10ms_us = $&t_bias_10ms_us"
   echo "t_rail_10ms_us = $&t_rail_10ms_us"
   echo "t_vbg_10ms_us = $&t_vbg_10ms_us"
