@@ -6,6 +6,10 @@ supply_step: rail steps 1.75 V to 3.5 V and back with each input held beyond its
 .include benches/monitor_cosim.inc
 .model cal_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"]
 
+* the kit's mos models have no newton limiting, so the driver's edges need a fine charge
+* tolerance; d_cosim would otherwise cut the truncation tolerance to 1 for the whole circuit
+.option chgtol=1e-16 xtrtol=7
+
 * calibration at the corner's rail, then eight holds of the bottom cell, each with a rail step
 * up and back: comparator L below and above its trip point by 20 mV and 5 mV at its input,
 * then comparator H the same way. The divider stays connected and the taps are not driven.
@@ -23,9 +27,13 @@ vpd pd_s 0 0
 .control
 save vdd ready vddd xanalog.a xanalog.b
 tran 100n 770u 0 1u
+
+* the run must reach its end and the logic must have raised READY, or no figure is printed
+let complete = time[length(time)-1] gt 769.9u
 let half = 0.5*v(vddd)[length(v(vddd))-1]
+let t_ready = -1
 meas tran t_ready when v(ready)=$&half rise=1
-let cal_late = (t_ready gt 200u)
+let cal_late = (t_ready lt 0) + (t_ready gt 200u)
 
 * decisions as 0 or 1 against half the rail, and their changes between samples
 let n = length(time)
@@ -47,6 +55,41 @@ end
 let m = length(t_late)
 let false_transitions = mean((a_change + b_change)*window_20)*m
 let false_transitions_5mv = mean((a_change + b_change)*window_5)*m
-print false_transitions false_transitions_5mv cal_late
+
+* each hold must also show the decisions it was set up for, at both ends of its window,
+* so that a comparator stuck on one side counts as failed
+compose starts values 229e-6 299e-6 369e-6 439e-6 509e-6 579e-6 649e-6 719e-6
+compose a_wanted values 0 0 1 1 1 1 1 1
+compose b_wanted values 0 0 0 0 0 0 1 1
+compose twenty values 1 0 1 0 1 0 1 0
+let wrong_20 = 0
+let wrong_5 = 0
+let k = 0
+while k lt 8
+  let j = 0
+  while j lt 2
+    let probe = starts[k] + 49u*j
+    let a_now = -1
+    let b_now = -1
+    let rail_now = -1
+    meas tran a_now find v(xanalog.a) at=$&probe
+    meas tran b_now find v(xanalog.b) at=$&probe
+    meas tran rail_now find v(vdd) at=$&probe
+    let wrong = (rail_now lt 1) + ((a_now gt 0.5*rail_now) ne a_wanted[k]) + ((b_now gt 0.5*rail_now) ne b_wanted[k])
+    let wrong_20 = wrong_20 + wrong*twenty[k]
+    let wrong_5 = wrong_5 + wrong*(1 - twenty[k])
+    let j = j + 1
+  end
+  let k = k + 1
+end
+let false_transitions = false_transitions + wrong_20
+let false_transitions_5mv = false_transitions_5mv + wrong_5
+
+if complete and (cal_late eq 0)
+  print false_transitions false_transitions_5mv wrong_20 wrong_5 t_ready
+else
+  echo supply_step: run incomplete or READY missing, no figures
+  print complete t_ready
+end
 .endc
 .end

@@ -2,14 +2,20 @@
 * the unpowered logic is left out; its outputs sit at 0 V through its own n-wells, which the
 * 100 kohm resistors stand for
 
-* bank at rest, every cell at a quarter of the corner's rail, rail capacitor empty
+* the kit's mos models have no newton limiting, so every driver edge needs a fine charge
+* tolerance and a 200 ns step limit to keep the iterates finite
+.option chgtol=1e-16
+
+* bank at rest, every cell at vc0, rail capacitor empty
 xbank vdd 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
 + ccell=1u esr=0.5 rleak=2meg vc0={vc0}
 crail vdd 0 100n ic=0
 
-* harvester, and a 1.5 mA load latched on once the bank first reaches AP
-iharvest 0 vdd 1m
-xload vdd g_p3b host_load iload=1.5m
+* harvester, and a 4 mA load latched on once the bank first reaches AP
+* 2 mA of charge and 2 mA of net discharge keep the whole cycle near 2 ms, while the rail's
+* rise and droop across a 450 ns dead time stay below 10 mV
+iharvest 0 vdd 2m
+xload vdd g_p3b host_load iload=4m
 
 * host: logic supply absent
 vvddd vddd_s 0 0
@@ -43,6 +49,6 @@ cok_d analog_ok_d 0 10f
 set wr_singlescale
 set wr_vecnames
 save vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
-tran 1u $&t_stop 0 1u uic
+tran 1u $&t_stop 0 200n uic
 wrdata system.dat vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
 .endc

@@ -31,6 +31,8 @@ OUTER_SERIES = ("g_s3",)
 OUTER_PARALLEL = ("g_p3t", "g_p3b")
 GATES = SERIES + PARALLEL + OUTER_SERIES + OUTER_PARALLEL
 
+FULL_CYCLE = ("AS", "SP", "AP", "SP", "AS")
+
 STATES = {
     "AS": {"g_s1", "g_s2", "g_s3"},
     "SP": {"g_p1t", "g_p1b", "g_p2t", "g_p2b", "g_s3"},
@@ -199,15 +201,29 @@ def system(table, expected):
     return figures
 
 
+def expected_states(table):
+    """Sequence that a deck gives in the .states file beside its table, else the full cycle."""
+    path = Path(table).with_suffix(".states")
+    if not path.exists():
+        return list(FULL_CYCLE)
+    states = path.read_text().split()
+    if not states:
+        raise TableError(f"{path}: no states")
+    unknown = [state for state in states if state not in STATES]
+    if unknown:
+        raise TableError(f"{path}: unknown state {unknown[0]}")
+    return states
+
+
 def main(arguments):
     if len(arguments) < 2 or arguments[0] != "system":
         print("usage: measure.py system TABLE [STATE ...]", file=sys.stderr)
         return 2
-    expected = arguments[2:] or ["AS", "SP", "AP", "SP", "AS"]
     table = Path(arguments[1])
     if not table.is_absolute():
         table = Path(os.environ.get("SIGNOFF_DIR", ".")) / table
     try:
+        expected = arguments[2:] or expected_states(table)
         figures = system(read_table(table), expected)
     except TableError as error:
         print(f"measure: {error}", file=sys.stderr)

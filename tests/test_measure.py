@@ -133,3 +133,53 @@ def test_garbled_and_missing_tables_fail(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "errors" not in result.stdout
+
+
+def discharge(vc=None):
+    """A run that starts in AP on a charged bank and falls through SP to AS, as from 1.8 V."""
+    vc = vc or [1.7325, 0.8663]
+    rows = [(0.0, 0.0, 1.8, 0.0, None), (20e-6, 1.8, 1.8, 1.2, "AP")]
+    time = 200e-6
+    for level, state in zip(vc, ["SP", "AS"]):
+        rows.append((time, 2.6, level, 1.2, None))
+        rows.append((time + 0.5e-6, 2.6, level, 1.2, state))
+        rows.append((time + 50e-6, 2.6, level, 1.2, state))
+        time += 100e-6
+    return rows
+
+
+def run_measure(table):
+    return subprocess.run([sys.executable, str(ROOT / "tests" / "measure.py"), "system", str(table)],
+                          capture_output=True, text=True)
+
+
+def figures_of(result):
+    return dict((name, float(value)) for name, _, value in (line.partition(" = ") for line in result.stdout.splitlines()))
+
+
+def test_states_file_sets_the_expected_sequence(tmp_path):
+    table = write(tmp_path / "system.dat", discharge())
+    (tmp_path / "system.states").write_text("AP SP AS\n")
+    result = run_measure(table)
+    assert result.returncode == 0
+    assert figures_of(result)["errors"] == 0
+    (tmp_path / "system.states").write_text("AS SP AP SP AS\n")
+    figures = figures_of(run_measure(table))
+    assert figures["sequence_errors"] == 2
+    assert figures["errors"] == 2
+
+
+def test_without_states_file_the_full_cycle_is_expected(tmp_path):
+    figures = figures_of(run_measure(write(tmp_path / "system.dat", discharge())))
+    assert figures["sequence_errors"] == 2
+    figures = figures_of(run_measure(write(tmp_path / "cycle.dat", cycle())))
+    assert figures["errors"] == 0
+
+
+@pytest.mark.parametrize("text", ["", "AP XX AS\n", "ap sp as\n"])
+def test_garbled_states_file_fails(tmp_path, text):
+    table = write(tmp_path / "system.dat", discharge())
+    (tmp_path / "system.states").write_text(text)
+    result = run_measure(table)
+    assert result.returncode != 0
+    assert "errors" not in result.stdout
