@@ -40,20 +40,20 @@ xpdp pdb pd vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * brokaw core, 1:8
 * rhigh throughout: its negative tc bends the ptat current enough to cancel most of the vbe
 * curvature, and only ratios set vbg
-* self-heating is scaled to a hundredth, because the kit's thermal node stalls ngspice at these
-* currents in the cold at full scale, and on fast base edges when switched off. The real rise at
-* about 1 uW is under 0.02 K.
+* self-heating is off. The kit's thermal node has a time constant of tens of picoseconds, and
+* even at a hundredth of its scale it holds the whole monitor's steps near 30 ns and stops the
+* solver with NaN on the rail ramp. The real rise at about 1 uW is under 0.02 K.
 xrc1 vdd c1 vss rhigh w=0.5u l=400u
 xrc2 vdd c2 vss rhigh w=0.5u l=400u
-xq1 c1 vbg emit vss npn13G2 Nx=1 selft=0.01
-xq2a c2 vbg emit8 vss npn13G2 Nx=1 selft=0.01
-xq2b c2 vbg emit8 vss npn13G2 Nx=1 selft=0.01
-xq2c c2 vbg emit8 vss npn13G2 Nx=1 selft=0.01
-xq2d c2 vbg emit8 vss npn13G2 Nx=1 selft=0.01
-xq2e c2 vbg emit8 vss npn13G2 Nx=1 selft=0.01
-xq2f c2 vbg emit8 vss npn13G2 Nx=1 selft=0.01
-xq2g c2 vbg emit8 vss npn13G2 Nx=1 selft=0.01
-xq2h c2 vbg emit8 vss npn13G2 Nx=1 selft=0.01
+xq1 c1 vbg emit vss npn13G2 Nx=1 selft=0
+xq2a c2 vbg emit8 vss npn13G2 Nx=1 selft=0
+xq2b c2 vbg emit8 vss npn13G2 Nx=1 selft=0
+xq2c c2 vbg emit8 vss npn13G2 Nx=1 selft=0
+xq2d c2 vbg emit8 vss npn13G2 Nx=1 selft=0
+xq2e c2 vbg emit8 vss npn13G2 Nx=1 selft=0
+xq2f c2 vbg emit8 vss npn13G2 Nx=1 selft=0
+xq2g c2 vbg emit8 vss npn13G2 Nx=1 selft=0
+xq2h c2 vbg emit8 vss npn13G2 Nx=1 selft=0
 xr1 emit8 emit vss rhigh w=0.5u l=40u
 xr2 emit vss vss rhigh w=0.5u l=138u
 
