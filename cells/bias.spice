@@ -51,21 +51,43 @@ xoffnc vbnc pd vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 * sense compares an i0/4 copy of the pmos side with an i0/8 copy of the nmos side. A core at
 * zero current leaves sense low through the leakage of xleak and its capacitor, and so does a
 * core whose cascode gates are still low, because vbn then floats high.
+* nsense compares an i0/8 copy of the pmos side with an i0/4 copy of the nmos side, so it falls
+* only once the nmos side has caught up. Sense alone also rises while the injector drives the
+* pmos side and vbn still lags, which on a 10 ms ramp at slow_cold let the injector go near
+* 0.73 V and left the core at 30 pA with bias_ok high.
 xsense senseup vbp vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsensec sense vbpc senseup vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsink sense vbn vss vss sg13_hv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xleak sense vss vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xreset sense pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhold sense vss cap_cmim w=7u l=7u
-xsna start sense vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsnb start pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xspa startp sense vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xspb start pd startp vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinject vbp start vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* i0/8 from the pmos side, cascoded like xsense so it follows vbpc during the start
+xnsource nsenseup vbp vdd vdd sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnsourcec nsense vbpc nsenseup vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* i0/4 from the nmos side, twice the pull-up for the same margin as sense
+xnsink nsense vbn vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* presets nsense high in power-down, where both copies are off
+xnset nsense pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* same cmim as xhold, so both nodes ride a rail step alike
+xnhold nsense vss cap_cmim w=7u l=7u
 
-* bias_ok
-xokn1 okb sense vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* injector, on until bias_ok or pd
+xsna start bias_ok vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsnb start pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xspa startp bias_ok vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xspb start pd startp vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* l=20u halves the injected current. The injector now holds until the nmos side conducts, and
+* at l=10u the overdrive on the 10 us ramp ran the bandgap settle timer out while vbg was still
+* high, leaving vref 3.9 mV off when rail_ok rose at fast_hot.
+xinject vbp start vss vss sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bias_ok = and(sense, not nsense)
+xnbn nsenseb nsense vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnbp nsenseb nsense vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xokn1 okb sense okmid vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xokn1b okmid nsenseb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xokp1 okb sense vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xokp1b okb nsenseb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xokn2 bias_ok okb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xokp2 bias_ok okb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
