@@ -1,5 +1,5 @@
 cold_hold: rail held at 1.5 V for 1 ms before its ramp, against a plain ramp
-.param t_reset=5u t_hold=1u t_slow={t_hold}
+.param t_reset=5u t_hold=1u t_slow={t_hold} n_clock=120
 .include cells/illas_analog.spice
 .include cells/illas.spice
 .include build/logic.spice

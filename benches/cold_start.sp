@@ -1,5 +1,5 @@
 cold_start: rail ramp to calibrated, valid outputs with a 1 MHz clock
-.param t_reset=5u t_slow=0
+.param t_reset=5u t_slow=0 n_clock=120
 .include cells/illas_analog.spice
 .include cells/illas.spice
 .include build/logic.spice

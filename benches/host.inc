@@ -2,13 +2,16 @@
 
 * logic supply, power-on reset, and a 1 MHz clock with 5 ns edges that runs out of reset while READY
 * and PD are both low, as the host gates it
+* the host offers n_clock cycles after reset, because every edge of a free-running source is a
+* breakpoint that restarts the time step, also while the clock is gated off
 .subckt host_drive vddd rst_n clk ready pd vddd_level=1.2 t_supply=5u t_reset=20u t_slow=0
++ n_clock=120
 vsupply vddd 0 pwl(0 0 {t_supply} 0 {t_supply+10u} {vddd_level})
 vreset rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+10n} {vddd_level})
-vclock raw 0 pulse(0 {vddd_level} 1u 5n 5n 495n 1u)
+vclock raw 0 pulse(0 {vddd_level} {(t_reset > t_slow ? t_reset : t_slow) + 1u} 5n 5n 495n 1u {n_clock})
 
 * 50 kHz before t_slow, for long waits
-vslow slow 0 pulse(0 {vddd_level} 1u 5n 5n 9.995u 20u)
+vslow slow 0 pulse(0 {vddd_level} 1u 5n 5n 9.995u 20u {floor(t_slow/20u) + 1})
 bclock clk 0 v = (time < {t_slow} ? v(slow) : v(raw)) * (v(ready) < {vddd_level/2} && v(pd) < {vddd_level/2} && v(rst_n) > {vddd_level/2} ? 1 : 0)
 .ends host_drive
 

@@ -11,6 +11,11 @@ abridge_out [d_short d_fast d_hold d_ready d_st1 d_st0 d_l5 d_l4 d_l3 d_l2 d_l1 
 + d_h5 d_h4 d_h3 d_h2 d_h1 d_h0]
 + [short fast hold ready st1 st0 tl5 tl4 tl3 tl2 tl1 tl0 th5 th4 th3 th2 th1 th0] logic_out
 
+* the kit's mos models have no newton limiting, so logic edges need a fine charge tolerance;
+* d_cosim cuts the truncation tolerance to 1 for the whole circuit, and xtrtol gives the analog
+* part its default back
+.option chgtol=1e-16 xtrtol=7
+
 rrail rail_s vdd 1
 crail vdd 0 100n
 rbot bot_s bot 0.5
@@ -18,7 +23,7 @@ cbot bot 0 1u
 
 xload vdd 0 g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b gate_load
 
-xhost vddd_s rst_n_s clk_s ready pd host_drive vddd_level={vddd} t_supply=0 t_reset={t_reset} t_slow={t_slow}
+xhost vddd_s rst_n_s clk_s ready pd host_drive vddd_level={vddd} t_supply=0 t_reset={t_reset} t_slow={t_slow} n_clock={n_clock}
 rvddd vddd_s vddd 1
 cvddd vddd 0 100n
 rrst rst_n_s rst_n 1k

@@ -1,14 +1,10 @@
 supply_step: rail steps 1.75 V to 3.5 V and back with each input held beyond its trip point
-.param t_reset=5u t_slow=0
+.param t_reset=5u t_slow=0 n_clock=120
 .include cells/illas_analog.spice
 .include benches/bank.inc
 .include benches/host.inc
 .include benches/monitor_cosim.inc
 .model cal_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"]
-
-* the kit's mos models have no newton limiting, so the driver's edges need a fine charge
-* tolerance; d_cosim would otherwise cut the truncation tolerance to 1 for the whole circuit
-.option chgtol=1e-16 xtrtol=7
 
 * calibration at the corner's rail, then eight holds of the bottom cell, each with a rail step
 * up and back: comparator L below and above its trip point by 20 mV and 5 mV at its input,

@@ -1,5 +1,5 @@
 wake: power-down released, trim retained, to a valid decision of both comparators
-.param t_reset=5u t_slow=0
+.param t_reset=5u t_slow=0 n_clock=300
 .include cells/illas_analog.spice
 .include cells/illas.spice
 .include build/logic.spice
