@@ -14,7 +14,7 @@ vvddd vddd 0 {vddd}
 .param reference_stand_in = 0
 xbias vdd 0 pd_ref vbg vbp vbpc vbn vbnc bias_ok rail_ok vddd logic_off bias
 .if (reference_stand_in == 0)
-xbandgap vdd 0 pd_ref fast_ref vbp vbpc vbn vbnc vbg vref bandgap
+xbandgap vdd 0 pd_ref fast_ref vbp vbpc vbn vbnc vbg vref vref_ok bandgap
 .else
 vbg vbg 0 1.0216
 vvref_raw vref_raw 0 0.4005

@@ -18,7 +18,7 @@ xbank bank_top 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
 
 * bias and reference
 xbias vdd 0 pd_a vbg vbp vbpc vbn vbnc bias_ok rail_ok vddd logic_off bias
-xbandgap vdd 0 pd_a ref_fast vbp vbpc vbn vbnc vbg vref bandgap
+xbandgap vdd 0 pd_a ref_fast vbp vbpc vbn vbnc vbg vref vref_ok bandgap
 vddd vddd_s 0 1.2
 rddd vddd_s vddd 1k
 
@@ -47,7 +47,7 @@ rhold hold_s hold 1k
 rpd pd_s pd 1k
 rfast fast_s fast 1k
 
-xdrv a b hold pd fast bias_ok rail_ok vdd 0 vbp vbpc vbn vbnc
+xdrv a b hold pd fast bias_ok rail_ok vref_ok vdd 0 vbp vbpc vbn vbnc
 + g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b sl sh pd_a ref_fast analog_ok driver
 
 * next stages and estimated wires
@@ -68,7 +68,7 @@ cw_ref_fast ref_fast 0 40f
 cw_analog_ok analog_ok 0 30f
 
 .control
-save vdd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b sl sh pd pd_a analog_ok ref_fast
+save vdd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b sl sh pd pd_a analog_ok ref_fast xdrv.run
 tran 40n 162u
 
 let half = rail/2
@@ -89,12 +89,19 @@ let d_p3t = v(vdd) - v(g_p3t)
 let d_p3b = v(g_p3b)
 set drives = ( d_s1 d_s2 d_s3 d_p1t d_p1b d_p2t d_p2b d_p3t d_p3b )
 
-* all-series from a 1 V rail to the first move
+* every switch off from a 1 V rail to the first decision, then all-series to the first move
 let rail_up = -1
 meas tran rail_up when v(vdd)=1 rise=1
 if rail_up lt 0
   let failed = failed + 1
 end
+let decided = -1
+meas tran decided when v(xdrv.run)=$&half rise=1
+if decided lt 0 or decided gt 46.9e-6
+  let failed = failed + 1
+  let decided = 46.9e-6
+end
+let series_from = decided + 1e-6
 let share_s1 = d_s1 / (v(vdd) + 1e-3)
 let share_s2 = d_s2 / (v(vdd) + 1e-3)
 let share_s3 = d_s3 / (v(vdd) + 1e-3)
@@ -106,7 +113,11 @@ let share_p3t = d_p3t / (v(vdd) + 1e-3)
 let share_p3b = d_p3b / (v(vdd) + 1e-3)
 let poweron_as = 1
 foreach g share_s1 share_s2 share_s3
-  meas tran lowest min $g from=$&rail_up to=47.9u
+  meas tran highest max $g from=$&rail_up to=$&decided
+  if highest gt 0.2
+    let poweron_as = 0
+  end
+  meas tran lowest min $g from=$&series_from to=47.9u
   if lowest lt 0.8
     let poweron_as = 0
   end

@@ -18,7 +18,7 @@ xbias vdd 0 pd vbg vbp vbpc vbn vbnc bias_ok rail_ok vddd logic_off bias
 * output and vbg: a series voltage and a shunt current injection give the loop gain with the
 * loading of both sides kept, and leave the operating point alone
 xamp vdd 0 pdb start c1 c2 vbp vbpc vbn vbnc amp_out bandgap_amp
-xcore vdd 0 pd fast vbp vbpc vbn vbg c1 c2 start vref pdb bandgap_core
+xcore vdd 0 pd fast vbp vbpc vbn vbg c1 c2 start vref pdb vref_ok bandgap_core
 vinject vbg amp_out dc 0 ac 0
 iinject 0 vbg dc 0 ac 1
 

@@ -16,7 +16,7 @@ vfast fast_s 0 0
 rfast fast_s fast 1k
 
 xbias vdd_bias 0 pd vbg vbp vbpc vbn vbnc bias_ok rail_ok vddd logic_off bias
-xbandgap vdd_ref 0 pd fast vbp vbpc vbn vbnc vbg vref bandgap
+xbandgap vdd_ref 0 pd fast vbp vbpc vbn vbnc vbg vref vref_ok bandgap
 
 * i0 read from a cascoded copy into a diode like the reference branch
 xcopy copy_m vbp vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u

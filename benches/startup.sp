@@ -15,7 +15,7 @@ rpd_a pd_s_a pd_a 1k
 vfast_a fast_s_a 0 pwl(0 0 500u 0 500.01u {vdd} 516u {vdd} 516.01u 0)
 rfast_a fast_s_a fast_a 1k
 xbias_a vdd_bias_a 0 pd_a vbg_a vbp_a vbpc_a vbn_a vbnc_a bias_ok_a rail_ok_a vddd_a logic_off_a bias
-xbandgap_a vdd_ref_a 0 pd_a fast_a vbp_a vbpc_a vbn_a vbnc_a vbg_a vref_a bandgap
+xbandgap_a vdd_ref_a 0 pd_a fast_a vbp_a vbpc_a vbn_a vbnc_a vbg_a vref_a vref_ok_a bandgap
 
 * i0 read from a cascoded copy into a diode like the reference branch
 xcopy_a copy_m_a vbp_a vdd_a vdd_a sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -60,7 +60,7 @@ rpd_b pd_s_b pd_b 1k
 vfast_b fast_s_b 0 0
 rfast_b fast_s_b fast_b 1k
 xbias_b vdd_bias_b 0 pd_b vbg_b vbp_b vbpc_b vbn_b vbnc_b bias_ok_b rail_ok_b vddd_b logic_off_b bias
-xbandgap_b vdd_ref_b 0 pd_b fast_b vbp_b vbpc_b vbn_b vbnc_b vbg_b vref_b bandgap
+xbandgap_b vdd_ref_b 0 pd_b fast_b vbp_b vbpc_b vbn_b vbnc_b vbg_b vref_b vref_ok_b bandgap
 
 * i0 read from a cascoded copy into a diode like the reference branch
 xcopy_b copy_m_b vbp_b vdd_b vdd_b sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -32,7 +32,7 @@ xkicklim kickn vbn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=
 
 .ends bandgap_amp
 
-.subckt bandgap_core vdd vss pd fast vbp vbpc vbn vbg c1 c2 start vref pdb
+.subckt bandgap_core vdd vss pd fast vbp vbpc vbn vbg c1 c2 start vref pdb vref_ok
 
 xpdn pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpdp pdb pd vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -64,7 +64,8 @@ xsclr start pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd
 
 * vref divider, ratio set from the simulated vbg of 1.022 V
 xrtop vbg raw vss rhigh w=0.5u l=236.5u
-xrbot raw vss vss rhigh w=0.5u l=152.5u
+xrbot raw raw_low vss rhigh w=0.5u l=3u
+xrlow raw_low vss vss rhigh w=0.5u l=149.5u
 
 * settle timer, counts i0/8 into a cmim once the start-up has let go
 * holds the bypass closed for about 20 us, so vref follows vbg at every start even with fast low
@@ -100,9 +101,25 @@ xgn bypass bypass_n slow vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.
 xglim slow vbn vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xgcap bypass vss cap_cmim w=8u l=8u
 
+* vref check, high once vref is within 2 % of the divider tap
+* the driver takes no decision before it, whatever the logic's fast does, because a wake with
+* the filter still charging would put both taps above vref
+xctail ctail vbp vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcref cmirror vref ctail ctail sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xclow check raw_low ctail ctail sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcdiode cmirror cmirror vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcmirror check cmirror vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcclr check pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the pair's output cannot rise above its tail, so a common-source stage restores the level
+xcgain low check vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcload low vbp vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcset low pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcin vref_ok low vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcip vref_ok low vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 .ends bandgap_core
 
-.subckt bandgap vdd vss pd fast vbp vbpc vbn vbnc vbg vref
+.subckt bandgap vdd vss pd fast vbp vbpc vbn vbnc vbg vref vref_ok
 xamp vdd vss pdb start c1 c2 vbp vbpc vbn vbnc vbg bandgap_amp
-xcore vdd vss pd fast vbp vbpc vbn vbg c1 c2 start vref pdb bandgap_core
+xcore vdd vss pd fast vbp vbpc vbn vbg c1 c2 start vref pdb vref_ok bandgap_core
 .ends bandgap

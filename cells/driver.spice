@@ -98,19 +98,34 @@ cwire det vss 5f
 xout det done vdd vss drv_inv
 .ends drv_timer
 
-.subckt driver a b hold pd fast bias_ok rail_ok vdd vss vbp vbpc vbn vbnc
+.subckt driver a b hold pd fast bias_ok rail_ok vref_ok vdd vss vbp vbpc vbn vbnc
 + g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b sl sh pd_a ref_fast analog_ok
 
-* power-on flag, set by the rail ramp and cleared by the first bias_ok
+* power-on flag, set by the rail ramp and cleared once the rail detector trips
 * skewed nor and inverter with caps to opposite rails, so the flag wakes up set on any ramp
-xpf1 power_on bias_ok vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpf1 power_on rail_up vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpf2 power_on power_on_n vss vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpf3 pf_mid bias_ok vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpf3 pf_mid rail_up vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpf4 power_on power_on_n pf_mid vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpf5 power_on_n power_on vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpf6 power_on_n power_on vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpf7 vdd power_on cap_cmim w=7u l=7u
 xpf8 power_on_n vss cap_cmim w=7u l=7u
+
+* rail detector, powered until the flag has flipped
+* trips near |vtp| + vtn with a little overdrive, about 1.16 V fast_hot, 1.38 V tt and 1.57 V
+* slow_cold on a slow ramp, so the bias starts inside its headroom and below the 1.7 V rail
+* the cmim ties the detector node to the rail, because a node that lags a fast ramp reads as
+* a tripped detector and clears the flag at once
+xden det_top power_on_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xddiode det_gate det_gate det_top vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdres det_gate vss vss rhigh w=0.5u l=735u
+xdsense det_node det_gate vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdpull det_node vss det_top vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdhold vdd det_node cap_cmim w=5u l=5u
+xdclr det_node power_on_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdinv det_node rail_up vdd vss drv_inv
+xdlow rail_up vss cap_cmim w=5u l=5u
 
 * inputs
 xia a a_n vdd vss drv_inv
@@ -118,7 +133,9 @@ xib b b_n vdd vss drv_inv
 
 * settle timer
 xbok bias_ok bias_ok_n vdd vss drv_inv
-xsr1 rail_ok settled rail_or_settled_n vdd vss drv_nor2
+xsr0 rail_ok vref_ok ref_ready_n vdd vss drv_nand2
+xsr3 ref_ready_n ref_ready vdd vss drv_inv
+xsr1 ref_ready settled rail_or_settled_n vdd vss drv_nor2
 xsr2 bias_ok_n rail_or_settled_n settle_run vdd vss drv_nor2
 xsettle settle_run bias_ok_n settled vdd vss vbp vbpc drv_timer
 xset_n settled settled_n vdd vss drv_inv
@@ -126,10 +143,19 @@ xset_n settled settled_n vdd vss drv_inv
 * blanking timer, held in reset from a state change to its making edge
 xblank idle moving blank_done vdd vss vbp vbpc drv_timer
 
+* first decision, 450 ns after the settle timer, and held until the next power-on
+xrund settled settled_late vdd vss drv_delay
+xrun1 power_on run_n run vdd vss drv_nor2
+xrun2 settled_late run run_n vdd vss drv_nor2
+
 * moves allowed
-xf1 hold pd moving quiet vdd vss drv_nor3
-xf2 settled_n blank_done_n ready vdd vss drv_nor2
-xbl blank_done blank_done_n vdd vss drv_inv
+* until the first decision nothing is made, so hold, pd and the blanking are ignored and the
+* latch goes straight to the state that the comparators give
+xh1 hold pd unheld vdd vss drv_nor2
+xh2 unheld run_n held vdd vss drv_nor2
+xf1 held moving quiet vdd vss drv_nor2
+xbl blank_done run_n blank_wait vdd vss drv_nor2
+xf2 settled_n blank_wait ready vdd vss drv_nor2
 xf3 quiet ready follow_n vdd vss drv_nand2
 xf4 follow_n follow vdd vss drv_inv
 
@@ -202,21 +228,32 @@ xid2 s3_on p3_on outer_idle_n vdd vss drv_nor2
 xid3 inner_idle_n outer_idle_n idle vdd vss drv_nor2
 xid4 idle moving vdd vss drv_inv
 
-* gate lines
-xls1 series_on g_s1 vdd vss drv_line_n
-xls2 series_on g_s2 vdd vss drv_line
-xls3 s3_on g_s3 vdd vss drv_line
-xlp1t parallel_on g_p1t vdd vss drv_line_n
-xlp1b parallel_on g_p1b vdd vss drv_line
-xlp2t parallel_on g_p2t vdd vss drv_line_n
-xlp2b parallel_on g_p2b vdd vss drv_line
-xlp3t p3_on g_p3t vdd vss drv_line_n
-xlp3b p3_on g_p3b vdd vss drv_line
+* gate lines, off until the first decision
+xgo1 series_on run series_go_n vdd vss drv_nand2
+xgo2 series_go_n series_go vdd vss drv_inv
+xgo3 parallel_on run parallel_go_n vdd vss drv_nand2
+xgo4 parallel_go_n parallel_go vdd vss drv_inv
+xgo5 s3_on run s3_go_n vdd vss drv_nand2
+xgo6 s3_go_n s3_go vdd vss drv_inv
+xgo7 p3_on run p3_go_n vdd vss drv_nand2
+xgo8 p3_go_n p3_go vdd vss drv_inv
+xls1 series_go g_s1 vdd vss drv_line_n
+xls2 series_go g_s2 vdd vss drv_line
+xls3 s3_go g_s3 vdd vss drv_line
+xlp1t parallel_go g_p1t vdd vss drv_line_n
+xlp1b parallel_go g_p1b vdd vss drv_line
+xlp2t parallel_go g_p2t vdd vss drv_line_n
+xlp2b parallel_go g_p2b vdd vss drv_line
+xlp3t p3_go g_p3t vdd vss drv_line_n
+xlp3b p3_go g_p3b vdd vss drv_line
 
-* weak power-on pulls toward all-series, which the line drivers override
-xus1 g_s1 power_on vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xus2 g_s2 power_on_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xus3 g_s3 power_on_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* weak power-on pulls, every switch off
+* they take the gates while the line drivers are still too low on supply to drive them, so
+* that neither the top cell's short through p1t and s1 nor the path from the rail through p3t
+* and p2t into the bottom cell can hold the rail down
+xus1 g_s1 power_on_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xus2 g_s2 power_on vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xus3 g_s3 power_on vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xup1t g_p1t power_on_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xup1b g_p1b power_on vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xup2t g_p2t power_on_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -232,12 +269,13 @@ xrf2 fast_n settled ref_fast vdd vss drv_nand2
 xao1 bias_ok rail_ok settled analog_ok_n vdd vss drv_nand3
 xao2 analog_ok_n analog_ok vdd vss drv_inv
 
-* pd_a waits for the making gates of a move in progress, and a few gates after pd, so that a
-* move starting in the same instant still holds it low
+* pd_a is held while the flag is set, and otherwise waits for the making gates of a move in
+* progress, and a few gates after pd, so that a move starting in the same instant still holds
+* it low
 xpd1 pd pd_1 vdd vss drv_inv
 xpd2 pd_1 pd_2 vdd vss drv_inv
 xpd3 pd_2 pd_3 vdd vss drv_inv
 xpd4 pd_3 moving made_n pd_go vdd vss drv_nor3
-xpd5 pd_go pd_a_n vdd vss drv_inv
+xpd5 pd_go power_on pd_a_n vdd vss drv_nor2
 xpd6 pd_a_n pd_a vdd vss drv_inv
 .ends driver

@@ -6,7 +6,7 @@
 
 * reference and bias
 xbias vdd vss pd_a vbg vbp vbpc vbn vbnc bias_ok rail_ok vddd logic_off bias
-xbandgap vdd vss pd_a ref_fast vbp vbpc vbn vbnc vbg vref bandgap
+xbandgap vdd vss pd_a ref_fast vbp vbpc vbn vbnc vbg vref vref_ok bandgap
 
 * sensing
 xsense bot vdd vss pd_a sl sh tapl taph sense
@@ -14,7 +14,7 @@ xcomp_l tapl vref a vdd vss pd_a short fast tl5 tl4 tl3 tl2 tl1 tl0 vbp vbpc vbn
 xcomp_h taph vref b vdd vss pd_a short fast th5 th4 th3 th2 th1 th0 vbp vbpc vbn vbnc comparator
 
 * switch driver
-xdriver a b hold pd fast bias_ok rail_ok vdd vss vbp vbpc vbn vbnc
+xdriver a b hold pd fast bias_ok rail_ok vref_ok vdd vss vbp vbpc vbn vbnc
 + g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b sl sh pd_a ref_fast analog_ok driver
 
 * up-shifters from the logic
