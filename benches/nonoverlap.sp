@@ -122,8 +122,18 @@ foreach g share_s1 share_s2 share_s3
     let poweron_as = 0
   end
 end
+* the first making edge kicks the parallel gates through the switches' overlap capacitance,
+* so within 1 us of it they are only held below half the rail
 foreach g share_p1t share_p1b share_p2t share_p2b share_p3t share_p3b
-  meas tran highest max $g from=$&rail_up to=47.9u
+  meas tran highest max $g from=$&rail_up to=$&decided
+  if highest gt 0.2
+    let poweron_as = 0
+  end
+  meas tran highest max $g from=$&decided to=$&series_from
+  if highest gt 0.5
+    let poweron_as = 0
+  end
+  meas tran highest max $g from=$&series_from to=47.9u
   if highest gt 0.2
     let poweron_as = 0
   end
