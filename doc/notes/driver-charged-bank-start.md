@@ -71,16 +71,20 @@ the nologic system body, `reltol=1e-4 method=gear trtol=1 chgtol=1e-16`, 200 ns 
 | scratch, 1.8 V cells, 60 us | flag cleared at 17.7 us (rail 1.40 V), RAIL_OK 36.3 us, VREF_OK held from 25.3 us, SETTLED 45.8 us, first state SP at 46.2 us, rail 1.70 V to 3.43 V, 3 min |
 | system_vc18 | SP, AP, SP, AS with moves at Vc 1.791 V, 1.736 V and 0.866 V, no overlap, gap or wrong move, rail maximum 3.591 V, 8.5 min, 1 error |
 | system_wake_novddd | t_ready 122 us, the bank stayed in all-series, rail 1.702 V to 2.287 V, 0 errors, 9.3 min |
-| nonoverlap at 1.7 V | dead time 450.3 ns to 457.4 ns, no illegal move, no lost power-down, blanking held, first decision at 37.5 us |
+| system_novddd | AS, SP, AP, SP with moves at Vc 0.891 V, 1.788 V and 1.736 V, no overlap, gap or wrong move, rail 1.701 V to 3.597 V, 9.2 min, 1 error |
+| nonoverlap at 1.7 V | dead time 450.3 ns to 457.4 ns, no illegal move, no lost power-down, blanking held, first decision at 37.5 us, poweron_as 1, 7.2 min |
+| nonoverlap at 3.6 V | dead time 445.4 ns to 449.3 ns, no illegal move, no lost power-down, blanking held, poweron_as 1, 8.6 min |
 
 The one error of system_vc18 is the rail falling to 1.649 V between 1190 us and 1211 us, while
 the bank is in series-parallel at Vc near 0.885 V with the 4 mA load on. The rail there is
 twice the cell voltage less the load's drop across the mid-rail switches, as in R1 of the
-design review, and the start is not involved.
+design review, and the start is not involved. The one error of system_novddd is a sequence
+error: the run ends at 2.2 ms before the last move from series-parallel to all-series.
 
 In the first nonoverlap run the power-on check read P2T's gate at 26 % of the rail for a few
 nanoseconds at the first making edge, coupled through the switches' overlap capacitance. The
-check now allows up to half the rail within 1 us of that edge, and 20 % elsewhere.
+check now allows up to half the rail within 1 us of that edge, and 20 % elsewhere. The two
+nonoverlap rows above are from the runs with that check.
 
 ## Wake without the logic supply
 
