@@ -15,10 +15,12 @@ vslow slow 0 pulse(0 {vddd_level} 1u 5n 5n 9.995u 20u {floor(t_slow/20u) + 1})
 bclock clk 0 v = (time < {t_slow} ? v(slow) : v(raw)) * (v(ready) < {vddd_level/2} && v(pd) < {vddd_level/2} && v(rst_n) > {vddd_level/2} ? 1 : 0)
 .ends host_drive
 
-* load that switches on once the bank first reaches AP, sensed on the P3B gate
-.subckt host_load vdd sense iload=1m
+* harvester and load of the host, the load switched on and the harvester off once the bank first
+* reaches AP, sensed on the P3B gate
+.subckt host_load vdd sense iload=1m iharvest=0
 blatch 0 on i = (v(sense) > v(vdd)/2 && v(on) < 1) ? 1u : 0
 con on 0 1p ic=0
 ron on 0 1t
 bload vdd 0 i = {iload} * (v(on) > 0.5 ? 1 : 0) * min(1, max(0, v(vdd)))
+bharvest 0 vdd i = {iharvest} * (v(on) > 0.5 ? 0 : 1)
 .ends host_load

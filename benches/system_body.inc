@@ -5,9 +5,10 @@ xbank vdd 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
 + ccell=1u esr=0.5 rleak=2meg vc0={vc0}
 crail vdd 0 100n ic=0
 
-* harvester, and a 1.5 mA load latched on once the bank first reaches AP
-iharvest 0 vdd 1m
-xload vdd g_p3b host_load iload=1.5m
+* harvester at 2 mA until the bank first reaches AP, then a 0.75 mA load alone
+* the load stays below what the mid-rail switches carry at the bottom of SP, where a 1.73 V rail
+* leaves 30 mV above the range across about 30 ohm; 4 mA took the rail to 1.65 V there
+xload vdd g_p3b host_load iload=0.75m iharvest=2m
 
 * host: logic supply, reset, and a 1 MHz clock gated by READY and PD
 xhost vddd_s rst_n_s clk_s ready pd host_drive vddd_level={vddd_host} t_supply=5u t_reset=100u

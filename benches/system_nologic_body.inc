@@ -11,11 +11,10 @@ xbank vdd 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
 + ccell=1u esr=0.5 rleak=2meg vc0={vc0}
 crail vdd 0 100n ic=0
 
-* harvester, and a 4 mA load latched on once the bank first reaches AP
-* 2 mA of charge and 2 mA of net discharge keep the whole cycle near 2 ms, while the rail's
-* rise and droop across a 450 ns dead time stay below 10 mV
-iharvest 0 vdd 2m
-xload vdd g_p3b host_load iload=4m
+* harvester at 2 mA until the bank first reaches AP, then a 0.75 mA load alone
+* the load stays below what the mid-rail switches carry at the bottom of SP, where a 1.73 V rail
+* leaves 30 mV above the range across about 30 ohm; 4 mA took the rail to 1.65 V there
+xload vdd g_p3b host_load iload=0.75m iharvest=2m
 
 * host: logic supply absent
 vvddd vddd_s 0 0
