@@ -61,9 +61,10 @@ Findings of the plan review
      - A start into a charged bank, or A low with B high, forced AS until READY, so the rail
        could reach 7.2 V. HOLD froze the bank for good without CLK or VDDD.
      - fatal
-     - Illegal decisions keep the state. The driver follows the untrimmed comparators once
-       BIAS_OK, RAIL_OK and its settle timer hold. The up-shifters give HOLD, SHORT and PD low
-       when VDDD is absent.
+     - Illegal decisions keep the state. The driver makes no switch group before its first
+       decision, which it takes from the untrimmed comparators once BIAS_OK, RAIL_OK, VREF_OK
+       and its settle timer hold. The up-shifters give HOLD, SHORT and PD low when VDDD is
+       absent.
      - ``system_vc1``, ``system_vc18`` and ``system_novddd`` (own rows), ``nonoverlap``
        (``illegal_moves``).
    * - R7
@@ -111,10 +112,14 @@ Findings of the plan review
      - A bank at rest with the monitor unpowered has every gate at 0 V, so only the bottom cell
        charges and the first move browns the rail out.
      - serious
-     - Weak power-on pulls form AS while the rail is below its range, and the latch powers up in
-       AS.
-     - ``system`` starts from rest with the monitor unpowered. ``nonoverlap`` checks that the
-       ramp forms AS (``poweron_as``).
+     - Weak power-on pulls hold every switch off until a rail detector trips, and the line
+       drivers make no group before the first decision, so the cells stay balanced. Pulls toward
+       AS, as first planned, formed AS at a 1.0 V rail from 1.8 V cells before any decision. The
+       harvester must now carry the rail to RAIL_OK on the rail capacitor, so a bank with no
+       charging current does not start the monitor.
+     - ``system`` starts from rest with the monitor unpowered. ``nonoverlap`` checks that every
+       switch stays off from a 1 V rail to the first decision and that AS holds after it
+       (``poweron_as``).
 
 Cases of the second reading
 ---------------------------
@@ -130,9 +135,13 @@ Cases of the second reading
    * - 1
      - Without VDDD the up-shifters give FAST low, so the driver could follow the comparators
        before the filtered VREF has settled, and move the bank to AP.
-     - The driver keeps the filter bypassed (REF_FAST) and itself held until its settle timer
-       has run, whatever the state of VDDD.
-     - ``system_novddd``
+     - VREF_OK, a check in the bandgap of VREF against 98 % of its divider tap, holds the
+       driver's settle timer, and REF_FAST keeps the filter bypassed until the timer has run,
+       whatever FAST and VDDD do.
+     - ``system_novddd``, ``system_vc18``. The wake with VDDD lost during power-down
+       (``system_wake_novddd``) showed that PD then stays high in the rail domain, because the
+       LOGIC_OFF detector runs on the bias current, so the monitor does not wake at all. A
+       logic-supply detector that works in power-down is not built yet (pending).
    * - 2
      - Cleared trim codes would put each comparator at one end of its ±48 mV span.
      - Each DAC inverts its MSB, so all-low inputs give mid-scale. The up-shifters are cleared

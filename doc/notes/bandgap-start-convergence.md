@@ -31,7 +31,18 @@ NaN, and the stop is then reported on whichever device fails first. `chgtol=1e-1
 40 ns maximum step, and without `trtol=1`, runs the 20 us ramp of the rail-domain part
 through to the end (scratch run, tt).
 
+## Self-heating
+
+The npn13G2 self-heating node was the stiff one. With `selft=0.01` the rail-domain monitor with
+its gate loads (rail 2.6 V, bottom cell 0.62 V, no logic, `reltol=1e-4 method=gear
+chgtol=1e-16`, 1 us step limit) stopped at 17 us, and its steps stayed near 33 ns. With
+`selft=0` the same run reached 300 us in 159 s with steps at the 1 us limit in quiet stretches
+(scratch runs at tt). The cell now has self-heating off. The startup bench gives the same
+figures at tt with it off, and passes at slow_cold and fast_hot.
+
 ## Still open
 
-The whole system has not yet been run with `chgtol=1e-16` and a 40 ns maximum step. That run,
-and the cost of the shorter step in every deck that contains the driver, are the next step.
+With the transistor-level logic added, the monitor still stops with "timestep too small",
+reported on the bandgap's xq1, but now at the logic's clock edges. The same stop with a plain
+Gummel-Poon npn in place of npn13G2 shows that xq1 is only the first device whose convergence
+test fails there. That stop is followed in the note on the logic's clock edges.
