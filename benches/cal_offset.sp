@@ -12,7 +12,7 @@ cal_offset: trip points of both comparators after start-up calibration, at rails
 * gets four ramps of the tap against vref: L up, H up, H down and L down, so that the driver
 * makes four moves (AS, SP, AP, SP, AS) and every tap under test is the one it selects.
 .param t_cal=150u settle=8u move=2u
-.param slope=1e3 window=8m ramp={2*window/slope}
+.param slope=0.25e3 window=8m ramp={2*window/slope}
 .param segment={4*ramp + 4*move}
 .param start_low={t_cal + 2u + settle + move}
 .param t_step={start_low + segment}

@@ -46,7 +46,7 @@ signoff/pending, where the reason for each is given.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | function_typ (system.errors) | 0 | no figure: the run stops at about 0.12 ms with "timestep too small" in the bandgap's npn13G2 while the rail comes up from rest | scratch run of benches/system.sp at tt, options as in signoff/illas.toml (pending) |
-| offset_cal, offset_raw (cal_offset) | 2.5 mV, 48 mV | no figure: one run takes more than 10 minutes at tt | scratch run of benches/cal_offset.sp (pending) |
+| offset_cal, offset_raw (cal_offset) | 2.5 mV, 48 mV | 0.550 mV, 0.262 mV without mismatch (codes 31, 31); the mismatch samples are in the calibrated-offset bench note | `signoff sim signoff/illas.toml cal_offset --corner tt --samples 0`, not yet at the other corners or with 20 samples (pending) |
 | nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 449.9 ns, 456.9 ns at 1.7 V; 445.2 ns, 449.0 ns at 3.6 V | the unfinished CI run of commit a39be8f |
 | illegal_moves, pd_moves_lost (own figures, not yet rows) | 0 | 0, 0 at both rails | same run |
 | ref_drift (tc_ppm) | 60 ppm/C | 3.95 at 1.7 V, 4.54 at 3.6 V; 1.11 and 0.89 at fast_hot | tt: the unfinished CI run of commit a39be8f; fast_hot: `signoff sim ... ref_drift --corner fast_hot --at vdd=1.7` and `--at vdd=3.6` |
@@ -92,7 +92,7 @@ One run at tt, single-threaded ngspice, on this machine:
 | Bench | Time | Note |
 |---|---|---|
 | system | about 10 min to the stop at 0.12 ms | transistor-level logic |
-| cal_offset | more than 10 min, stopped | d_cosim logic; 60 runs in CI, so the bench has a 4-minute budget and fails |
+| cal_offset | 8.1 min | d_cosim logic; 60 runs in CI, about 8 hours of CPU |
 | supply_current | 6.0 min | d_cosim logic, at 3.6 V |
 | nonoverlap, ref_drift, ref_psrr, ref_loop, startup | see doc/notes | block benches |
 
