@@ -4,7 +4,11 @@
 
 .model logic_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
-abridge_in [clk rst_n pd analog_ok a_d b_d] [d_clk d_rst_n d_pd d_ok d_a d_b] logic_in
+* the clock gets a single threshold, because an edge through the band between in_low and
+* in_high reaches the logic as 0, x, 1, which Icarus counts as two rising edges
+.model clock_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
+abridge_clock [clk] [d_clk] clock_in
+abridge_in [rst_n pd analog_ok a_d b_d] [d_rst_n d_pd d_ok d_a d_b] logic_in
 alogic [d_clk d_rst_n d_pd d_ok d_a d_b] [d_short d_fast d_hold d_ready d_st1 d_st0
 + d_l5 d_l4 d_l3 d_l2 d_l1 d_l0 d_h5 d_h4 d_h3 d_h2 d_h1 d_h0] null cal_fsm
 abridge_out [d_short d_fast d_hold d_ready d_st1 d_st0 d_l5 d_l4 d_l3 d_l2 d_l1 d_l0
