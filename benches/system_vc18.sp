@@ -1,6 +1,6 @@
 system_vc18: whole monitor from rest, cells precharged to 1.8 V with the logic supply absent
 .param vc0=1.8
-.csparam t_stop=2.9m
+.csparam t_stop=3.2m
 .include cells/illas_analog.spice
 .include benches/bank.inc
 .include benches/host.inc
