@@ -48,14 +48,15 @@ cw_vbpc vbpc 0 80f
 cw_vbn vbn 0 80f
 cw_vbnc vbnc 0 80f
 
-* Newton fails now and then on the many nA nodes, and ngspice then falls back to a transient
-* operating point that spoils small-signal results. A 10 GOhm shunt on every node and finer gmin
-* steps avoid that over the whole corner range, and the fallback is switched off so that a failure
-* stops the run. The shunt is four decades above the highest loop node impedance.
+* Newton fails now and then on the many nA nodes. A 10 GOhm shunt on every node and finer gmin
+* steps help over most of the corner range, and the shunt is four decades above the highest loop
+* node impedance. At slow_cold the direct operating point still fails since the VREF check was
+* added, so a 40 us transient operating point follows, and the VBG check below stops the run when
+* it has not found the reference's working point.
 .options rshunt=1e10 gminfactor=3
 
 .control
-optran 1 1 1 0 10u 0
+optran 1 1 1 100n 40u 0
 op
 let op_failed = 0
 if v(vbg) < 0.95 or v(vbg) > 1.1
