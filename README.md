@@ -45,18 +45,22 @@ signoff/pending, where the reason for each is given.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typ (system.errors) | 0 | no figure: the run stops at about 0.12 ms with "timestep too small" in the bandgap's npn13G2 while the rail comes up from rest | scratch run of benches/system.sp at tt, options as in signoff/illas.toml (pending) |
-| offset_cal, offset_raw (cal_offset) | 2.5 mV, 48 mV | 0.550 mV, 0.262 mV without mismatch (codes 31, 31); the mismatch samples are in the calibrated-offset bench note | `signoff sim signoff/illas.toml cal_offset --corner tt --samples 0`, not yet at the other corners or with 20 samples (pending) |
-| nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 449.9 ns, 456.9 ns at 1.7 V; 445.2 ns, 449.0 ns at 3.6 V | the unfinished CI run of commit a39be8f |
-| illegal_moves, pd_moves_lost (own figures, not yet rows) | 0 | 0, 0 at both rails | same run |
-| ref_drift (tc_ppm) | 60 ppm/C | 3.95 at 1.7 V, 4.54 at 3.6 V; 1.11 and 0.89 at fast_hot | tt: the unfinished CI run of commit a39be8f; fast_hot: `signoff sim ... ref_drift --corner fast_hot --at vdd=1.7` and `--at vdd=3.6` |
-| VBG, VREF (ref_drift) | none | 1.022 V, 0.4007 V | tt, the same CI run |
-| ref_stability (pm_deg) | 45 deg | 72.0 deg, slow_cold | `signoff sim ... ref_loop --corner slow_cold` |
-| ref_psrr (psrr_10k_db) | 40 dB, stretch | 71.5 dB, fast_hot | `signoff sim ... ref_psrr --corner fast_hot` |
-| bias_startup, ref_startup | 1 | 1, 1 | `signoff sim ... startup --corner tt` |
-| active_current (i_active_ua) | 20 uA | 8.97 uA at 3.6 V, worst of inputs below, between and above their trip points | the unfinished CI run of commit a39be8f |
-| pd_current (i_pd_na) | 50 nA, stretch | 13.3 nA at fast_hot (0.49 nA at tt, 3.6 V) | same run |
-| step_immunity, cold_start, wake and the own rows | see signoff/illas.toml | no figure yet | pending |
+| function_typ (system.errors) | 0 | no figure: with the transistor-level logic the run stops with "timestep too small" at a clock edge of the calibration (107 us) | scratch runs of benches/system.sp at tt (pending) |
+| function_precharged_1v8 (own) | 0 | 0 errors: SP, AP, SP, AS, rail 1.702 V to 3.591 V | `signoff sim signoff/illas.toml system_vc18 --corner tt` |
+| function_no_logic_supply (own) | 0 | 0 errors: AS, SP, AP, SP, AS, rail 1.702 V to 3.597 V | `signoff sim ... system_novddd --corner tt` |
+| no_logic_supply_wake (own) | 0 | no figure: stop at 59.5 us (pending) | `signoff sim ... system_wake_novddd --corner tt` |
+| offset_cal, offset_raw (cal_offset) | 2.5 mV, 48 mV | 0.550 mV, 0.262 mV without mismatch (codes 31, 31); the mismatch samples are in the calibrated-offset bench note | `signoff sim signoff/illas.toml cal_offset --corner tt --samples 0`; in CI the bench has a 1-minute budget and gives no figure (pending) |
+| nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 450.3 ns, 457.4 ns at 1.7 V and 445.4 ns, 449.3 ns at 3.6 V (tt); 380.8 ns, 387.3 ns at 1.7 V (fast_hot); no figure at slow_cold or at 3.6 V at fast_hot (pending) | `signoff sim ... nonoverlap --corner C` |
+| illegal_moves, pd_moves_lost (own figures, not yet rows) | 0 | 0, 0 at both rails at tt, and at 1.7 V at fast_hot | same runs |
+| ref_drift (tc_ppm) | 60 ppm/C | 3.91 at 1.7 V and 4.49 at 3.6 V (tt); 2.59 to 3.26 (slow_cold); 0.91 to 1.13 (fast_hot) | `signoff sim ... ref_drift --corner C` |
+| VBG, VREF (ref_drift) | none | 1.0221 V, 0.40087 V | tt, 1.7 V, same run |
+| ref_stability (pm_deg) | 45 deg | 70.5 (tt), 67.7 (slow_cold), 70.8 (fast_hot) | `signoff sim ... ref_loop --corner C` |
+| ref_psrr (psrr_10k_db) | 40 dB, stretch | 74.0 (tt), 73.9 (slow_cold), 70.5 (fast_hot) | `signoff sim ... ref_psrr --corner C` |
+| bias_startup, ref_startup | 1 | 1, 1 at every corner | `signoff sim ... startup --corner C` |
+| active_current (i_active_ua) | 20 uA | 9.00 uA at tt and 3.6 V, worst of inputs below, between and above their trip points (12.8 uA at fast_hot) | `signoff sim ... supply_current --corner tt` and `--corner fast_hot` |
+| pd_current (i_pd_na) | 50 nA, stretch | 13.8 nA at fast_hot (0.26 nA at tt) | same runs |
+| step_immunity, step_immunity_5mv | 0 | 0 and 0 at tt | `signoff sim ... supply_step --corner tt`, before the single-threshold clock bridge (pending) |
+| cold_start, wake, slow_ramp_wait, slow_ramp_codes and their own rows | see signoff/illas.toml | no figure: the transistor-level logic stops at a clock edge | pending |
 
 The comparator's own bench (benches/comparator.sp, not yet a row) gave at tt and 2.6 V a trim
 step of 1.515 mV, a DNL of 0.043 LSB, a span of -48.4 mV to +47.1 mV, a half-LSB shift of
@@ -87,14 +91,20 @@ fails when any of the others is absent.
 
 ## Bench run times
 
-One run at tt, single-threaded ngspice, on this machine:
+One run, single-threaded ngspice, on this machine:
 
 | Bench | Time | Note |
 |---|---|---|
-| system | about 10 min to the stop at 0.12 ms | transistor-level logic |
-| cal_offset | 8.1 min | d_cosim logic; 60 runs in CI, about 8 hours of CPU |
-| supply_current | 6.0 min | d_cosim logic, at 3.6 V |
-| nonoverlap, ref_drift, ref_psrr, ref_loop, startup | see doc/notes | block benches |
+| system, system_vc1, cold_start, cold_hold, wake | stop at a clock edge after 6 to 10 min | transistor-level logic |
+| system_vc18, system_novddd | 10.8 min, 12.7 min (tt) | logic supply absent |
+| system_wake_novddd | 1.9 min to its stop (tt) | d_cosim logic |
+| cal_offset | 8.1 min (tt) | d_cosim logic; 60 runs in CI would take about 8 hours of CPU, so CI gives it 1 minute a run |
+| supply_step | 10.0 min (tt) | d_cosim logic |
+| supply_current | 8.4 min (tt), 10.7 min (fast_hot) | d_cosim logic, at 3.6 V |
+| nonoverlap | 7.2 min and 8.6 min (tt, 1.7 V and 3.6 V) | block bench |
+| startup | 1.1 min | block bench |
+| ref_drift, ref_psrr, ref_loop | under 15 s | block benches |
 
-The whole of CI has not yet finished within 30 minutes on 8 cores. The cause is the cost of the
-transistor-level logic and of `trtol=1`, which the bandgap start-up needs (doc/notes).
+The whole of CI does not finish within 30 minutes on 8 cores. The transistor-level logic costs
+100 to 200 time points of about 80 ms at every clock edge, and every move of the driver about
+1,700 time points.
