@@ -6,7 +6,9 @@ nonoverlap: driver dead times on the bench bank, with the real bias and bandgap
 * rail ramp from zero, cells empty at the start
 * the held rail recharges the cells to their new share at every move, so it feeds the bank
 * through 20 ohm to keep that current to tens of milliamperes
-vrail vdd 0 pwl(0 0 20u {vdd})
+* the ramp ends before the earliest first decision (17 us at fast_hot), because making all-series
+* into the empty cells while the rail still ramps stopped the run at 3.6 V
+vrail vdd 0 pwl(0 0 10u {vdd})
 rbank vdd bank_top 20
 xbank bank_top 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
 + ccell=10n esr=0.5 rleak=2meg vc0=0
@@ -23,23 +25,23 @@ vddd vddd_s 0 1.2
 rddd vddd_s vddd 1k
 
 * comparator decisions and logic controls through 1k, 10 ns edges
-* one plain move at 48 us, then moves with pd raised 210 ns after the decision at 72, 104.5,
-* 130.5 and 156.5 us; each pd is held past the making edge, and the next move waits out the wake
+* one plain move at 68 us, then moves with pd raised 210 ns after the decision at 92, 124.5,
+* 150.5 and 176.5 us; each pd is held past the making edge, and the next move waits out the wake
 va a_s 0 pwl(0 0
-+ 48u 0 48.01u {vdd} 51u {vdd} 51.01u 0 53u 0 53.01u {vdd}
-+ 65u {vdd} 65.01u 0 72u 0 72.01u {vdd}
-+ 98u {vdd} 98.01u 0 104u 0 104.01u {vdd}
-+ 130.5u {vdd} 130.51u 0
-+ 156.5u 0 156.51u {vdd})
++ 68u 0 68.01u {vdd} 71u {vdd} 71.01u 0 73u 0 73.01u {vdd}
++ 85u {vdd} 85.01u 0 92u 0 92.01u {vdd}
++ 118u {vdd} 118.01u 0 124u 0 124.01u {vdd}
++ 150.5u {vdd} 150.51u 0
++ 176.5u 0 176.51u {vdd})
 vb b_s 0 pwl(0 0
-+ 65.5u 0 65.51u {vdd}
-+ 104.5u {vdd} 104.51u 0)
-vhold hold_s 0 pwl(0 0 64u 0 64.01u {vdd} 67u {vdd} 67.01u 0)
++ 85.5u 0 85.51u {vdd}
++ 124.5u {vdd} 124.51u 0)
+vhold hold_s 0 pwl(0 0 84u 0 84.01u {vdd} 87u {vdd} 87.01u 0)
 vpd pd_s 0 pwl(0 0
-+ 72.21u 0 72.22u {vdd} 74u {vdd} 74.01u 0
-+ 104.71u 0 104.72u {vdd} 106.5u {vdd} 106.51u 0
-+ 130.71u 0 130.72u {vdd} 132.5u {vdd} 132.51u 0
-+ 156.71u 0 156.72u {vdd} 158.5u {vdd} 158.51u 0)
++ 92.21u 0 92.22u {vdd} 94u {vdd} 94.01u 0
++ 124.71u 0 124.72u {vdd} 126.5u {vdd} 126.51u 0
++ 150.71u 0 150.72u {vdd} 152.5u {vdd} 152.51u 0
++ 176.71u 0 176.72u {vdd} 178.5u {vdd} 178.51u 0)
 vfast fast_s 0 0
 ra a_s a 1k
 rb b_s b 1k
@@ -69,7 +71,7 @@ cw_analog_ok analog_ok 0 30f
 
 .control
 save vdd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b sl sh pd pd_a analog_ok ref_fast xdrv.run
-tran 40n 162u
+tran 40n 182u
 
 let half = rail/2
 let tenth = rail/10
@@ -97,9 +99,9 @@ if rail_up lt 0
 end
 let decided = -1
 meas tran decided when v(xdrv.run)=$&half rise=1
-if decided lt 0 or decided gt 46.9e-6
+if decided lt 0 or decided gt 66.9e-6
   let failed = failed + 1
-  let decided = 46.9e-6
+  let decided = 66.9e-6
 end
 let series_from = decided + 1e-6
 let share_s1 = d_s1 / (v(vdd) + 1e-3)
@@ -117,7 +119,7 @@ foreach g share_s1 share_s2 share_s3
   if highest gt 0.2
     let poweron_as = 0
   end
-  meas tran lowest min $g from=$&series_from to=47.9u
+  meas tran lowest min $g from=$&series_from to=67.9u
   if lowest lt 0.8
     let poweron_as = 0
   end
@@ -133,14 +135,14 @@ foreach g share_p1t share_p1b share_p2t share_p2b share_p3t share_p3b
   if highest gt 0.5
     let poweron_as = 0
   end
-  meas tran highest max $g from=$&series_from to=47.9u
+  meas tran highest max $g from=$&series_from to=67.9u
   if highest gt 0.2
     let poweron_as = 0
   end
 end
 
 * analog_ok before each move, and the reference bypass until it first rises
-foreach start 47.9e-6 71.9e-6 97.9e-6 130.4e-6 156.4e-6
+foreach start 67.9e-6 91.9e-6 117.9e-6 150.4e-6 176.4e-6
   meas tran ok_now find v(analog_ok) at=$start
   if ok_now lt half
     let failed = failed + 1
@@ -148,7 +150,7 @@ foreach start 47.9e-6 71.9e-6 97.9e-6 130.4e-6 156.4e-6
 end
 let ok_at = -1
 meas tran ok_at when v(analog_ok)=$&half rise=1
-if ok_at lt 0 or ok_at gt 47.9e-6
+if ok_at lt 0 or ok_at gt 67.9e-6
   let failed = failed + 1
 else
   let before = ok_at - 0.2e-6
@@ -164,20 +166,20 @@ end
 let dead_lo = 1
 let dead_hi = 0
 let pd_moves_lost = 0
-foreach move 48e-6 72e-6 104.5e-6 130.5e-6 156.5e-6
-  if $move = 48e-6 or $move = 156.5e-6
+foreach move 68e-6 92e-6 124.5e-6 150.5e-6 176.5e-6
+  if $move = 68e-6 or $move = 176.5e-6
     set breaking = ( d_s1 d_s2 )
     set making = ( d_p1t d_p1b d_p2t d_p2b )
   end
-  if $move = 72e-6
+  if $move = 92e-6
     set breaking = ( d_s3 )
     set making = ( d_p3t d_p3b )
   end
-  if $move = 104.5e-6
+  if $move = 124.5e-6
     set breaking = ( d_p3t d_p3b )
     set making = ( d_s3 )
   end
-  if $move = 130.5e-6
+  if $move = 150.5e-6
     set breaking = ( d_p1t d_p1b d_p2t d_p2b )
     set making = ( d_s1 d_s2 )
   end
@@ -207,7 +209,7 @@ foreach move 48e-6 72e-6 104.5e-6 130.5e-6 156.5e-6
     end
   end
   if made = 0
-    if $move lt 72e-6
+    if $move lt 92e-6
       let failed = failed + 1
     else
       let pd_moves_lost = pd_moves_lost + 1
@@ -230,7 +232,7 @@ foreach move 48e-6 72e-6 104.5e-6 130.5e-6 156.5e-6
     end
   end
 
-  if $move ge 72e-6
+  if $move ge 92e-6
     meas tran pd_top max v(pd) from=$move to=$&window
     if pd_top lt half
       let failed = failed + 1
@@ -265,16 +267,16 @@ let illegal_moves = 0
 let blank_ignored = 1
 foreach span 1 2 3
   if $span = 1
-    let from = 50e-6
-    let to = 64e-6
+    let from = 70e-6
+    let to = 84e-6
   end
   if $span = 2
-    let from = 64e-6
-    let to = 71.9e-6
+    let from = 84e-6
+    let to = 91.9e-6
   end
   if $span = 3
-    let from = 97.9e-6
-    let to = 103.9e-6
+    let from = 117.9e-6
+    let to = 123.9e-6
   end
   let moved = 0
   foreach g $drives
@@ -292,15 +294,15 @@ foreach span 1 2 3
 end
 
 * state before each move and at the end, as inner + 2 outer from sl and sh
-foreach at 47.9e-6 63.9e-6 71.9e-6 97.9e-6 103.9e-6 130.4e-6 156.4e-6 161.9e-6
+foreach at 67.9e-6 83.9e-6 91.9e-6 117.9e-6 123.9e-6 150.4e-6 176.4e-6 181.9e-6
   meas tran sl_now find v(sl) at=$at
   meas tran sh_now find v(sh) at=$at
   let state = (sl_now gt half) + 2 * (sh_now gt half)
   let expected = 1
-  if $at = 47.9e-6 or $at = 156.4e-6
+  if $at = 67.9e-6 or $at = 176.4e-6
     let expected = 0
   end
-  if $at = 97.9e-6 or $at = 103.9e-6
+  if $at = 117.9e-6 or $at = 123.9e-6
     let expected = 3
   end
   if state ne expected

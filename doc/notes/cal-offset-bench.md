@@ -63,8 +63,10 @@ The logic's clock enters the event domain through its own bridge with one thresh
 VDDD). The logic inputs' bridge has an unknown band between 0.3 and 0.7 of VDDD, and a clock
 through it gives the RTL two rising edges for each clock edge (0 to x, and x to 1). With that
 bridge the calibration took 26 clock cycles instead of 52 at the typical corner, so each bit of
-the search had half its designed settling time. supply_step and supply_current, through
-benches/monitor_cosim.inc, still use the shared bridge.
+the search had half its designed settling time. benches/monitor_cosim.inc, which supply_step
+and supply_current include, and system_wake_novddd now give the clock the same single-threshold
+bridge. supply_step at tt then raised READY at 68 us instead of 43 us and still gave 0 false
+transitions.
 
 The clock is a 1 MHz sine gated by READY, PD and RST_N as the host gates it. A pulse clock with
 5 ns edges cost about 70 time points a cycle through its breakpoints, 55 with 50 ns edges, and
