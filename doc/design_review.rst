@@ -27,7 +27,9 @@ Findings of the plan review
      - The bench bank builds these three switches with the body tied to the source. The
        datasheet will state the load current each corner supports. A boosted gate drive is the
        first extension.
-     - ``system`` counts a rail outside 1.7 V to 3.6 V. The switch on-resistance bench and the
+     - ``system`` counts a rail outside 1.7 V to 3.6 V. With a 4 mA load ``system_vc18`` took the
+       rail to 1.65 V at the bottom of SP, about 30 Ω through the mid-rail switches at tt, so the
+       system decks load the scaled bank with 0.75 mA. The switch on-resistance bench and the
        model's 30 mA bank run are not built yet (pending).
    * - R2
      - npn13G2 gives a bandgap near 1.09 V rather than 1.2 V, so VBG/3 would move the rail
