@@ -3,17 +3,22 @@
 ## Run length
 
 A run from rest (system_novddd) or from charged cells (system_vc18) takes the bank through
-every move, and the time of each stage is the charge moved over the net current. With the
-scaled bank of 1 uF cells and a 100 nF rail capacitor, 1 mA of harvester current and a 1.5 mA
-load need about 6.5 ms for the whole cycle. At the time points that the driver's edges need,
-that is well over the 10 minutes a bench may take. The decks therefore charge at 2 mA and load
-at 4 mA, which takes the cycle to about 2.2 ms from rest and 1.3 ms from 1.8 V.
+every move, and the time of each stage is the charge moved over the net current. The scaled
+bank has 1 uF cells and a 100 nF rail capacitor. The decks charge at 2 mA until the bank first
+reaches AP, then stop the harvester and load the rail with 0.75 mA. The whole cycle then takes
+about 4 ms from rest and 3 ms from 1.8 V cells, most of it the discharge through SP.
 
-The currents cannot rise much further, because the rail must stay between 1.7 V and 3.6 V.
-The top of all-series and of series-parallel is 3.54 V at the nominal thresholds, and the
-untrimmed trip point adds up to 1 %. During each 450 ns dead time the rail capacitor alone
-takes the net current, so 2 mA moves the rail by 9 mV. At 5 mA of charge the rail reached
-3.63 V before the first move and 3.65 V in its dead time (scratch run, typical corner).
+The charging current cannot rise much further, because the rail must stay between 1.7 V and
+3.6 V. The top of AS and of SP is 3.54 V at the nominal thresholds, and the untrimmed trip
+point adds up to 1 %. During each 450 ns dead time the rail capacitor alone takes the net
+current, so 2 mA moves the rail by 9 mV. At 5 mA of charge the rail reached 3.63 V before the
+first move and 3.65 V in its dead time (scratch run, typical corner).
+
+The load is limited at the other end. At the bottom of SP the rail is twice the cell voltage,
+1.73 V at the nominal threshold, less the drop across the mid-rail switches, which carry the
+load with only half the rail as gate drive (R1 of the design review). A 4 mA load took the rail
+to 1.65 V there in system_vc18 at tt, about 30 ohm. With 0.75 mA the lowest rail was 1.702 V in
+system_vc18 (649 s) and 1.702 V in system_novddd (761 s), both with 0 errors at tt.
 
 ## Convergence
 
