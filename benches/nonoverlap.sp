@@ -6,9 +6,7 @@ nonoverlap: driver dead times on the bench bank, with the real bias and bandgap
 * rail ramp from zero, cells empty at the start
 * the held rail recharges the cells to their new share at every move, so it feeds the bank
 * through 20 ohm to keep that current to tens of milliamperes
-* the ramp ends before the earliest first decision (17 us at fast_hot), because making all-series
-* into the empty cells while the rail still ramps stopped the run at 3.6 V
-vrail vdd 0 pwl(0 0 10u {vdd})
+vrail vdd 0 pwl(0 0 20u {vdd})
 rbank vdd bank_top 20
 xbank bank_top 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
 + ccell=10n esr=0.5 rleak=2meg vc0=0
