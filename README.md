@@ -50,8 +50,8 @@ signoff/pending, where the reason for each is given.
 | function_no_logic_supply (own) | 0 | 0 errors: AS, SP, AP, SP, AS, rail 1.702 V to 3.597 V | `signoff sim ... system_novddd --corner tt` |
 | no_logic_supply_wake (own) | 0 | no figure: stop at 59.5 us (pending) | `signoff sim ... system_wake_novddd --corner tt` |
 | offset_cal, offset_raw (cal_offset) | 2.5 mV, 48 mV | 0.550 mV, 0.262 mV without mismatch (codes 31, 31); the mismatch samples are in the calibrated-offset bench note | `signoff sim signoff/illas.toml cal_offset --corner tt --samples 0`; in CI the bench has a 1-minute budget and gives no figure (pending) |
-| nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 450.3 ns, 457.4 ns at 1.7 V and 445.4 ns, 449.3 ns at 3.6 V (tt); 380.8 ns, 387.3 ns at 1.7 V (fast_hot); no figure at slow_cold or at 3.6 V at fast_hot (pending) | `signoff sim ... nonoverlap --corner C` |
-| illegal_moves, pd_moves_lost (own figures, not yet rows) | 0 | 0, 0 at both rails at tt, and at 1.7 V at fast_hot | same runs |
+| nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 450.3 ns, 457.4 ns at 1.7 V and 445.4 ns, 449.3 ns at 3.6 V (tt); 535.7 ns, 543.9 ns (slow_cold) and 380.8 ns, 387.3 ns (fast_hot) at 1.7 V; no figure at 3.6 V at slow_cold and fast_hot (pending) | `signoff sim ... nonoverlap --corner C` |
+| illegal_moves, pd_moves_lost (own figures, not yet rows) | 0 | 0, 0 in every nonoverlap run that completed | same runs |
 | ref_drift (tc_ppm) | 60 ppm/C | 3.91 at 1.7 V and 4.49 at 3.6 V (tt); 2.59 to 3.26 (slow_cold); 0.91 to 1.13 (fast_hot) | `signoff sim ... ref_drift --corner C` |
 | VBG, VREF (ref_drift) | none | 1.0221 V, 0.40087 V | tt, 1.7 V, same run |
 | ref_stability (pm_deg) | 45 deg | 70.5 (tt), 67.7 (slow_cold), 70.8 (fast_hot) | `signoff sim ... ref_loop --corner C` |
@@ -101,7 +101,7 @@ One run, single-threaded ngspice, on this machine:
 | cal_offset | 8.1 min (tt) | d_cosim logic; 60 runs in CI would take about 8 hours of CPU, so CI gives it 1 minute a run |
 | supply_step | 12.2 min (tt) | d_cosim logic |
 | supply_current | 8.4 min (tt), 10.7 min (fast_hot) | d_cosim logic, at 3.6 V |
-| nonoverlap | 7.2 min and 8.6 min (tt, 1.7 V and 3.6 V) | block bench |
+| nonoverlap | 10.1 min (tt, both rails at once), 17.4 min (slow_cold) | block bench |
 | startup | 1.1 min | block bench |
 | ref_drift, ref_psrr, ref_loop | under 15 s | block benches |
 
