@@ -59,7 +59,7 @@ signoff/pending, where the reason for each is given.
 | bias_startup, ref_startup | 1 | 1, 1 at every corner | `signoff sim ... startup --corner C` |
 | active_current (i_active_ua) | 20 uA | 9.00 uA at tt and 3.6 V, worst of inputs below, between and above their trip points (12.8 uA at fast_hot) | `signoff sim ... supply_current --corner tt` and `--corner fast_hot` |
 | pd_current (i_pd_na) | 50 nA, stretch | 13.8 nA at fast_hot (0.26 nA at tt) | same runs |
-| step_immunity, step_immunity_5mv | 0 | 0 and 0 at tt, READY at 68 us | `signoff sim ... supply_step --corner tt`; slow_cold and fast_hot not run (pending) |
+| step_immunity, step_immunity_5mv | 0 | 0 and 0 at tt (READY at 68 us) and at fast_hot; no figure at slow_cold, where the run outlasts its 20-minute budget (pending) | `signoff sim ... supply_step --corner C` |
 | cold_start, wake, slow_ramp_wait, slow_ramp_codes and their own rows | see signoff/illas.toml | no figure: the transistor-level logic stops at a clock edge | pending |
 
 The comparator's own bench (benches/comparator.sp, not yet a row) gave at tt and 2.6 V a trim
@@ -99,7 +99,7 @@ One run, single-threaded ngspice, on this machine:
 | system_vc18, system_novddd | 10.8 min, 12.7 min (tt) | logic supply absent |
 | system_wake_novddd | 1.9 min to its stop (tt) | d_cosim logic |
 | cal_offset | 8.1 min (tt) | d_cosim logic; 60 runs in CI would take about 8 hours of CPU, so CI gives it 1 minute a run |
-| supply_step | 12.2 min (tt) | d_cosim logic |
+| supply_step | 12.2 min (tt), 12.3 min (fast_hot), over 20 min (slow_cold) | d_cosim logic |
 | supply_current | 8.4 min (tt), 10.7 min (fast_hot) | d_cosim logic, at 3.6 V |
 | nonoverlap | 10.1 min (tt, both rails at once), 17.4 min (slow_cold) | block bench |
 | startup | 1.1 min | block bench |
