@@ -95,3 +95,18 @@ it, because the logic supply detector runs on the bias current and is held off i
 The bank therefore stays frozen in all-series, which the bench passes, but the VREF check on a
 wake with FAST low has not been exercised. Releasing PD when VDDD is lost during power-down
 needs a logic supply detector that works without the bias, within the power-down current.
+
+## Corners
+
+The later start moved the first decision of the nonoverlap bench to 37.2 us at tt and 1.7 V,
+19.4 us at fast_hot and 49.1 us at slow_cold. The bench's first move was at 48 us, so at
+slow_cold its power-on window was empty and its moves came before the driver ran. The moves now
+start at 68 us. At 1.7 V every corner then passes (dead time 535.7 ns to 543.9 ns at slow_cold,
+380.8 ns to 387.3 ns at fast_hot), with no illegal move and no lost power-down.
+
+At 3.6 V the runs at slow_cold and fast_hot stop with "timestep too small" on the bench bank's
+mid-rail switch xs3 (30.7 us and 17.0 us) as the first decision makes all-series into the empty
+bench cells, with several gates kicked at once through the switches. At tt and 3.6 V the same
+step passes. A 10 us rail ramp, `rshunt=1e12`, and 100 ohm instead of 20 ohm in the bench's
+bank feed each gave the same stop at fast_hot (scratch runs). The cause is not found yet, and
+both non-overlap rows stay pending at those two corners.
