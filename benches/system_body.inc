@@ -10,7 +10,7 @@ iharvest 0 vdd 1m
 xload vdd g_p3b host_load iload=1.5m
 
 * host: logic supply, reset, and a 1 MHz clock gated by READY and PD
-xhost vddd_s rst_n_s clk_s ready pd host_drive vddd_level={vddd_host} t_supply=5u t_reset=100u
+xhost vddd_s rst_n_s clk_s ready pd host_drive_split vddd_level={vddd_host} t_supply=5u t_reset=100u
 rvddd vddd_s vddd 1
 rrst rst_n_s rst_n 1k
 rclk clk_s clk 1k
