@@ -56,7 +56,8 @@ signoff/pending, where the reason for each is given.
 | bias_startup, ref_startup | 1 | 1, 1 | `signoff sim ... startup --corner tt` |
 | active_current (i_active_ua) | 20 uA | 8.97 uA at 3.6 V, worst of inputs below, between and above their trip points | the unfinished CI run of commit a39be8f |
 | pd_current (i_pd_na) | 50 nA, stretch | 13.3 nA at fast_hot (0.49 nA at tt, 3.6 V) | same run |
-| step_immunity, cold_start, wake and the own rows | see signoff/illas.toml | no figure yet | pending |
+| cold_start (t_ready_us), cold_start_outputs (st_wrong) | 200 us, 0 | 68.0 us, 0, in 27 minutes of CPU against the bench's 10 (pending) | the deck written by `signoff sim ... cold_start --corner tt`, run to its end outside signoff |
+| step_immunity, wake and the own rows | see signoff/illas.toml | no figure yet | pending |
 
 The comparator's own bench (benches/comparator.sp, not yet a row) gave at tt and 2.6 V a trim
 step of 1.515 mV, a DNL of 0.043 LSB, a span of -48.4 mV to +47.1 mV, a half-LSB shift of
