@@ -13,15 +13,16 @@ stopped between 1.8 us and 34 us.
 ## Cause
 
 The stop is numerical and comes from the logic and the time step alone. The same clock into the
-logic alone, with an ideal 1.2 V supply and fixed inputs, stopped the same way, 1.5 ns into a
+logic alone, with an ideal 1.2 V supply and ideal inputs, stopped the same way, 1.5 ns into a
 clock edge, with "trouble with node ready". In the full deck the bandgap's npn13G2 is named only
 because it is the one device whose own junction limiting reports non-convergence. The kit's MOS
 and resistor models report nothing.
 
 At a breakpoint ngspice starts with a tenth of the previous step or of the time to the next
 breakpoint, whichever is smaller. After a quiet half-period run at steps of 100 ns and more, the
-first step of an edge is therefore 0.5 ns, and a shorter step limit does not change that. The clock ramps linearly and no gate has switched
-yet, so the truncation error is near zero and the step doubles. At the failing edge the steps
+first step of an edge is therefore 0.5 ns, and a shorter step limit does not change that. The
+clock ramps linearly and no gate has switched yet, so the truncation error is near zero and the
+step doubles. At the failing edge the steps
 were 0.5 ns and 1 ns (CLK at 0.36 V), and the next step of 2 ns would have taken CLK to 0.84 V,
 through the switching point of the clock inverters of all 32 flops at once. Newton failed on that
 point, and every retry failed as well until the step reached 1.25e-18 s. Many earlier edges had
