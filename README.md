@@ -45,7 +45,7 @@ signoff/pending, where the reason for each is given.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typ (system.errors) | 0 | no figure: with the transistor-level logic the run stops with "timestep too small" at a clock edge of the calibration (107 us) | scratch runs of benches/system.sp at tt (pending) |
+| function_typ (system.errors) | 0 | no figure: with the transistor-level logic the 4.3 ms run is well over its 25-minute budget, judged from cold_start's 27 minutes for one calibration (pending) | scratch runs of benches/system.sp at tt, stopped early |
 | function_precharged_1v8 (own) | 0 | 0 errors: SP, AP, SP, AS, rail 1.702 V to 3.591 V | `signoff sim signoff/illas.toml system_vc18 --corner tt` |
 | function_no_logic_supply (own) | 0 | 0 errors: AS, SP, AP, SP, AS, rail 1.702 V to 3.597 V | `signoff sim ... system_novddd --corner tt` |
 | no_logic_supply_wake (own) | 0 | no figure: stop at 59.5 us (pending) | `signoff sim ... system_wake_novddd --corner tt` |
@@ -60,7 +60,8 @@ signoff/pending, where the reason for each is given.
 | active_current (i_active_ua) | 20 uA | 9.00 uA at tt and 3.6 V, worst of inputs below, between and above their trip points (12.8 uA at fast_hot) | `signoff sim ... supply_current --corner tt` and `--corner fast_hot` |
 | pd_current (i_pd_na) | 50 nA, stretch | 13.8 nA at fast_hot (0.26 nA at tt) | same runs |
 | step_immunity, step_immunity_5mv | 0 | 0 and 0 at tt (READY at 68 us) and at fast_hot; no figure at slow_cold, where the run outlasts its 20-minute budget (pending) | `signoff sim ... supply_step --corner C` |
-| cold_start, wake, slow_ramp_wait, slow_ramp_codes and their own rows | see signoff/illas.toml | no figure: the transistor-level logic stops at a clock edge | pending |
+| cold_start (t_ready_us), cold_start_outputs (st_wrong) | 200 us, 0 | 68.0 us, 0, in 27 minutes of CPU against the bench's 10 (pending) | the deck written by `signoff sim ... cold_start --corner tt`, run to its end outside signoff |
+| wake, slow_ramp_wait, slow_ramp_codes and their own rows | see signoff/illas.toml | no figure: the transistor-level logic runs past the benches' budgets | pending |
 
 The comparator's own bench (benches/comparator.sp, not yet a row) gave at tt and 2.6 V a trim
 step of 1.515 mV, a DNL of 0.043 LSB, a span of -48.4 mV to +47.1 mV, a half-LSB shift of
@@ -95,7 +96,8 @@ One run, single-threaded ngspice, on this machine:
 
 | Bench | Time | Note |
 |---|---|---|
-| system, system_vc1, cold_start, cold_hold, wake | stop at a clock edge after 6 to 10 min | transistor-level logic |
+| cold_start | 27 min of CPU to its end (tt) | transistor-level logic, each clock edge split into ten ramps |
+| system, system_vc1, cold_hold, wake | past their budgets | transistor-level logic |
 | system_vc18, system_novddd | 10.8 min, 12.7 min (tt) | logic supply absent |
 | system_wake_novddd | 1.9 min to its stop (tt) | d_cosim logic |
 | cal_offset | 8.1 min (tt) | d_cosim logic; 60 runs in CI would take about 8 hours of CPU, so CI gives it 1 minute a run |
