@@ -107,6 +107,9 @@ One run, single-threaded ngspice, on this machine:
 | startup | 1.1 min | block bench |
 | ref_drift, ref_psrr, ref_loop | under 15 s | block benches |
 
-The whole of CI does not finish within 30 minutes on 8 cores. The transistor-level logic costs
+The whole of CI does not finish within 30 minutes on 8 cores. `.ci/run` on a clean clone of
+commit ab83933 took 56 minutes (the spec check 3,339 s) and ended in SIGNOFF OPEN, with
+ref_drift, ref_stability, bias_startup, ref_startup, active_current, step_immunity_5mv,
+function_precharged_1v8 and function_no_logic_supply met, and every other row pending. The transistor-level logic costs
 100 to 200 time points of about 80 ms at every clock edge, and every move of the driver about
 1,700 time points.
