@@ -34,18 +34,22 @@ def write(path, rows):
     return path
 
 
-def cycle(vc=None):
-    """A clean AS SP AP SP AS run, with 0.5 us dead times; vc overrides the move levels."""
-    vc = vc or [0.8838, 1.7675, 1.7325, 0.8663]
-    rows = [(0.0, 0.0, 0.6, 0.0, "AS"), (10e-6, 2.4, 0.6, 0.0, "AS"), (100e-6, 2.6, 0.65, 1.2, "AS")]
-    states = ["SP", "AP", "SP", "AS"]
+def moves(rows, levels, states):
+    """Appends one move every 100 us from 200 us, each with a 0.5 us dead time."""
     time = 200e-6
-    for level, state in zip(vc, states):
+    for level, state in zip(levels, states):
         rows.append((time, 2.6, level, 1.2, None))
         rows.append((time + 0.5e-6, 2.6, level, 1.2, state))
         rows.append((time + 50e-6, 2.6, level, 1.2, state))
         time += 100e-6
     return rows
+
+
+def cycle(vc=None):
+    """A clean AS SP AP SP AS run, with 0.5 us dead times; vc overrides the move levels."""
+    vc = vc or [0.8838, 1.7675, 1.7325, 0.8663]
+    rows = [(0.0, 0.0, 0.6, 0.0, "AS"), (10e-6, 2.4, 0.6, 0.0, "AS"), (100e-6, 2.6, 0.65, 1.2, "AS")]
+    return moves(rows, vc, ["SP", "AP", "SP", "AS"])
 
 
 def test_clean_cycle_has_no_error(tmp_path):
@@ -139,13 +143,7 @@ def discharge(vc=None):
     """A run that starts in AP on a charged bank and falls through SP to AS, as from 1.8 V."""
     vc = vc or [1.7325, 0.8663]
     rows = [(0.0, 0.0, 1.8, 0.0, None), (20e-6, 1.8, 1.8, 1.2, "AP")]
-    time = 200e-6
-    for level, state in zip(vc, ["SP", "AS"]):
-        rows.append((time, 2.6, level, 1.2, None))
-        rows.append((time + 0.5e-6, 2.6, level, 1.2, state))
-        rows.append((time + 50e-6, 2.6, level, 1.2, state))
-        time += 100e-6
-    return rows
+    return moves(rows, vc, ["SP", "AS"])
 
 
 def run_measure(table):
