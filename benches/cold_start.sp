@@ -1,8 +1,6 @@
 cold_start: rail ramp to calibrated, valid outputs with a 1 MHz clock
 .param t_reset=5u t_slow=0 n_clock=120
 .include cells/illas_analog.spice
-.include cells/illas.spice
-.include build/logic.spice
 .include benches/bank.inc
 .include benches/host.inc
 .include benches/monitor_body.inc
@@ -13,8 +11,8 @@ vbot bot_s 0 {0.95*vdd/4}
 vpd pd_s 0 0
 
 .control
-save vdd ready st0 st1 vddd xdut.tl5 xdut.tl4 xdut.tl3 xdut.tl2 xdut.tl1 xdut.tl0
-+ xdut.th5 xdut.th4 xdut.th3 xdut.th2 xdut.th1 xdut.th0
+save vdd ready st0 st1 vddd tl5_d tl4_d tl3_d tl2_d tl1_d tl0_d
++ th5_d th4_d th3_d th2_d th1_d th0_d
 tran 100n 250u 0 1u
 let half = 0.5*v(vddd)[length(v(vddd))-1]
 let t_ready = -1
@@ -34,8 +32,8 @@ let code_l = 0
 let code_h = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0
-  meas tran l_$bit find v(xdut.tl$bit) at=$&t_check
-  meas tran h_$bit find v(xdut.th$bit) at=$&t_check
+  meas tran l_$bit find v(tl{$bit}_d) at=$&t_check
+  meas tran h_$bit find v(th{$bit}_d) at=$&t_check
   let code_l = code_l + weight*(l_$bit gt half)
   let code_h = code_h + weight*(h_$bit gt half)
   let weight = weight/2

@@ -3,8 +3,7 @@ supply_current: current from the rail and the bottom cell after calibration, and
 .include cells/illas_analog.spice
 .include benches/bank.inc
 .include benches/host.inc
-.include benches/monitor_cosim.inc
-.model cal_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"]
+.include benches/monitor_body.inc
 
 * both inputs below their trip points, then comparator L above, then both above, then power-down
 vrail rail_s 0 pwl(0 0 10u {vdd})

@@ -3,8 +3,7 @@ supply_step: rail steps 1.75 V to 3.5 V and back with each input held beyond its
 .include cells/illas_analog.spice
 .include benches/bank.inc
 .include benches/host.inc
-.include benches/monitor_cosim.inc
-.model cal_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"]
+.include benches/monitor_body.inc
 
 * calibration at the corner's rail, then eight holds of the bottom cell, each with a rail step
 * up and back: comparator L below and above its trip point by 20 mV and 5 mV at its input,
@@ -21,7 +20,7 @@ vrail rail_s 0 pwl(0 0 10u {vdd} 200u {vdd} 202u 1.75 230u 1.75 232u 3.5 255u 3.
 vpd pd_s 0 0
 
 .control
-save vdd ready vddd xanalog.a xanalog.b
+save vdd ready vddd xdut.a xdut.b
 tran 100n 770u 0 1u
 
 * the run must reach its end and the logic must have raised READY, or no figure is printed
@@ -33,8 +32,8 @@ let cal_late = (t_ready lt 0) + (t_ready gt 200u)
 
 * decisions as 0 or 1 against half the rail, and their changes between samples
 let n = length(time)
-let a_bit = v(xanalog.a) gt 0.5*v(vdd)
-let b_bit = v(xanalog.b) gt 0.5*v(vdd)
+let a_bit = v(xdut.a) gt 0.5*v(vdd)
+let b_bit = v(xdut.b) gt 0.5*v(vdd)
 let a_change = abs(a_bit[1,n-1] - a_bit[0,n-2])
 let b_change = abs(b_bit[1,n-1] - b_bit[0,n-2])
 let t_late = time[1,n-1]
@@ -68,8 +67,8 @@ while k lt 8
     let a_now = -1
     let b_now = -1
     let rail_now = -1
-    meas tran a_now find v(xanalog.a) at=$&probe
-    meas tran b_now find v(xanalog.b) at=$&probe
+    meas tran a_now find v(xdut.a) at=$&probe
+    meas tran b_now find v(xdut.b) at=$&probe
     meas tran rail_now find v(vdd) at=$&probe
     let wrong = (rail_now lt 1) + ((a_now gt 0.5*rail_now) ne a_wanted[k]) + ((b_now gt 0.5*rail_now) ne b_wanted[k])
     let wrong_20 = wrong_20 + wrong*twenty[k]

@@ -11,7 +11,7 @@ crail vdd 0 100n ic=0
 xload vdd g_p3b host_load iload=0.75m iharvest=2m
 
 * host: logic supply, reset, and a 1 MHz clock gated by READY and PD
-xhost vddd_s rst_n_s clk_s ready pd host_drive_split vddd_level={vddd_host} t_supply=5u t_reset=100u
+xhost vddd_s rst_n_s clk_s ready pd host_drive vddd_level={vddd_host} t_supply=5u t_reset=100u
 rvddd vddd_s vddd 1
 rrst rst_n_s rst_n 1k
 rclk clk_s clk 1k
@@ -19,13 +19,19 @@ vpd pd_s 0 0
 rpd pd_s pd 1k
 cvddd vddd 0 100n
 
-xdut vdd 0 vddd bot clk rst_n pd ready st1 st0
-+ g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b illas
+cclk clk 0 5f
+
+xdut vdd 0 vddd bot pd short_d fast_d hold_d tl5_d tl4_d tl3_d tl2_d tl1_d tl0_d
++ th5_d th4_d th3_d th2_d th1_d th0_d a_d b_d analog_ok_d
++ g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b illas_analog
+.include benches/logic.inc
+.model cal_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"]
 
 .control
 set wr_singlescale
 set wr_vecnames
 save vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
 tran 1u $&t_stop 0 1u uic
+rusage all
 wrdata system.dat vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
 .endc

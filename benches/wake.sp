@@ -1,8 +1,6 @@
 wake: power-down released, trim retained, to a valid decision of both comparators
 .param t_reset=5u t_slow=0 n_clock=300
 .include cells/illas_analog.spice
-.include cells/illas.spice
-.include build/logic.spice
 .include benches/bank.inc
 .include benches/host.inc
 .include benches/monitor_body.inc

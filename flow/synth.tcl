@@ -15,5 +15,4 @@ insbuf -buf sg13g2_buf_1 A X
 setundef -zero
 stat -liberty $lib
 check -assert
-write_json $out/cal_fsm.json
 write_verilog -noattr $out/cal_fsm.v
