@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/illas.toml
+CONFIGS := signoff/illas.toml signoff/comparator.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
@@ -32,7 +33,7 @@ lock:
 
 signoff: logic
 	@echo "pending rows:"; sed 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: logic unit signoff
 

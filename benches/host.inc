@@ -5,9 +5,11 @@
 * the host offers n_clock cycles after reset, because every edge of a free-running source is a
 * breakpoint that restarts the time step, also while the clock is gated off
 .subckt host_drive vddd rst_n clk ready pd vddd_level=1.2 t_supply=5u t_reset=20u t_slow=0
-+ n_clock=120
++ n_clock=120 t_again=1
 vsupply vddd 0 pwl(0 0 {t_supply} 0 {t_supply+10u} {vddd_level})
-vreset rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+10n} {vddd_level})
+* a second reset pulse of 2 us at t_again
+vreset rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+10n} {vddd_level} {t_again} {vddd_level} {t_again+10n} 0
++ {t_again+2u} 0 {t_again+2.01u} {vddd_level})
 vclock raw 0 pulse(0 {vddd_level} {(t_reset > t_slow ? t_reset : t_slow) + 1u} 5n 5n 495n 1u {n_clock})
 
 * 50 kHz before t_slow, for long waits

@@ -1,6 +1,8 @@
 * calibration logic for the benches: the mapped gate netlist in Icarus through d_cosim
 * inputs clk rst_n pd analog_ok_d a_d b_d, outputs ready st1 st0 and the *_d controls of
 * illas_analog; the deck gives vddd and the cal_fsm d_cosim model, and includes this once
+* ngspice reads the model's sim_args path in lower case, so the project must sit in a folder
+* whose path has no capitals, or the shim finds no netlist and the logic's outputs stay x
 
 * single thresholds, because an input passing through a band between two thresholds reaches
 * the logic as x. The shim hands over every input change of a time step at once, so an

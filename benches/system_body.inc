@@ -1,6 +1,9 @@
 * whole-monitor run shared by the system decks; vc0, vddd_host and t_stop come from the deck
 
 * bank at rest, every cell at a quarter of the corner's rail, rail capacitor empty
+* the 100 nF rail capacitor is 40 % of the series stack, so each move shares charge and leaves
+* the bottom cell 55 to 141 mV away from the threshold it crossed; the margin right after a move
+* is shown by supply_step at 5 mV, not here
 xbank vdd 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
 + ccell=1u esr=0.5 rleak=2meg vc0={vc0}
 crail vdd 0 100n ic=0

@@ -7,6 +7,7 @@
 .option chgtol=1e-16
 
 * bank at rest, every cell at vc0, rail capacitor empty
+* the rail capacitor shares charge with the cells at every move, as in benches/system_body.inc
 xbank vdd 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
 + ccell=1u esr=0.5 rleak=2meg vc0={vc0}
 crail vdd 0 100n ic=0

@@ -1,5 +1,5 @@
 wake: power-down released, trim retained, to a valid decision of both comparators
-.param t_reset=5u t_slow=0 n_clock=300
+.param t_reset=5u t_slow=0 t_again=1 n_clock=300
 .include cells/illas_analog.spice
 .include benches/bank.inc
 .include benches/host.inc
@@ -13,16 +13,40 @@ vpd pd_s 0 pwl(0 0 220u 0 220.01u {vddd} 260u {vddd} 260.01u 0)
 .control
 save vdd ready st0 st1 vddd pd
 tran 100n 300u 0 1u
+rusage all
+let complete = time[length(time)-1] gt 299.9u
 let half = 0.5*v(vddd)[length(v(vddd))-1]
+
+* calibrated before the power-down, then ready again after its release
+let t_first = -1
+let t_release = -1
+let t_woken = -1
 meas tran t_first when v(ready)=$&half rise=1
 meas tran t_release when v(pd)=$&half fall=1
-meas tran t_again when v(ready)=$&half rise=1 from=$&t_release
-let t_valid_us = (t_again - t_release)*1e6
-let t_check = t_again + 2u
-meas tran st0_level find v(st0) at=$&t_check
-meas tran st1_level find v(st1) at=$&t_check
-let st_wrong = (st0_level lt half) + (st1_level gt half)
-let cal_late = (t_first gt 220u)
-print t_valid_us st_wrong cal_late
+let found = (t_first gt 0) and (t_first lt 220u) and (t_release gt 255u)
+if found
+  meas tran t_woken when v(ready)=$&half rise=1 from=$&t_release
+  let found = t_woken gt t_release
+end
+
+* decisions 2 us after READY: A high and B low
+let st_wrong = 2
+if found
+  let t_check = t_woken + 2u
+  let st0_level = -1
+  let st1_level = -1
+  meas tran st0_level find v(st0) at=$&t_check
+  meas tran st1_level find v(st1) at=$&t_check
+  let found = (st0_level ge 0) and (st1_level ge 0)
+  let st_wrong = (st0_level lt half) + (st1_level gt half)
+end
+
+let t_valid_us = (t_woken - t_release)*1e6
+if complete and found
+  print t_valid_us st_wrong
+else
+  echo wake: run incomplete, no calibration before the power-down or no READY after it; no figures
+  print complete t_first t_release t_woken
+end
 .endc
 .end

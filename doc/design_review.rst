@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who worked concrete cases through it
 by hand. Their findings and the fix for each are kept below, with the bench or run that covers
 it. A second reading of the plan against the specification found six more cases, listed after
-the first table. Where a cover is not yet built, the row says so and the item stands in
-``signoff/pending``.
+the first table. The first circuit was then reviewed from its cells, benches and runs, and the
+changes to the plan that followed were reviewed once more; both lists close the document. A
+cover names only a run that completed. Where a cover is not yet built or has not completed, the
+row says so and the item stands in ``signoff/pending``.
 
 Findings of the plan review
 ---------------------------
@@ -168,3 +170,122 @@ Cases of the second reading
      - The offset budget gets a temperature term, and ``cal_offset`` reloads each code at the
        other temperature.
      - Corner work (pending).
+
+Findings of the first-circuit review
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At the bottom of SP the mid-rail switches get half the rail as gate drive, so 800 um of
+       HV NMOS measured about 30 Ω at slow_cold and the rail held 1.7 V only below 1.8 mA.
+     - fatal at 30 mA
+     - Boosted gate drive of S3, P1B and the NMOS half of P2T from a charge pump (VBST).
+     - Not built yet (``boost`` in pending).
+   * - F2
+     - LOGIC_OFF came from a bias copy that power-down turns off, so VDDD lost in power-down left
+       PD latched in the rail domain and the bank frozen.
+     - fatal
+     - A logic-supply detector that needs no bias.
+     - @F2@
+   * - F3
+     - The trim span reached +47.1 mV at tt and +45.9 mV at slow_cold, and the raw offset was
+       computed from the design step.
+     - serious
+     - A larger DAC step, and the raw offset from the step measured in each sample.
+     - @F3@
+   * - F4
+     - At code 8 with 5 mV of overdrive the falling rail step gave a 0.5 us false output, as the
+       bias lines dipped while the DAC current held.
+     - serious
+     - Bias lines that hold through a 2 us edge.
+     - Not yet run (supply_step with forced end codes belongs to the corner work).
+   * - F5
+     - The calibration bench took 8.1 min a sample and could not give its rows in CI.
+     - serious
+     - A calibration bench without the driver, bank or gate loads.
+     - @F5@
+   * - F6
+     - nonoverlap printed four flags with no row, and supply_current gave currents without
+       checking READY or the end of the run.
+     - serious
+     - Own rows for the four flags. supply_current prints no figure unless READY rose and held
+       and the run completed.
+     - @F6@
+   * - F7
+     - With no switch closed before the first decision, a charged bank with the harvester dark
+       never starts the monitor.
+     - serious
+     - Accepted. A start needs harvester current, and the documents say so.
+     - @F7@
+   * - F8
+     - The review table named runs that never completed as covers.
+     - serious
+     - A cover names only a completed run.
+     - This table.
+   * - F9
+     - The logic on the kit's transistor-level cells cost about 12 s a clock cycle and stalled
+       Newton at clock edges.
+     - serious
+     - The mapped gate netlist in Icarus through d_cosim in every bench.
+     - @F9@
+   * - F10
+     - The scaled bank's rail capacitor shares charge at every move, which leaves the bottom cell
+       55 mV to 141 mV from the threshold that it crossed, so the system run never shows the
+       margin right after a move.
+     - serious
+     - Stated beside the system bench. The post-move margin is judged by supply_step at 5 mV.
+     - @F10@
+   * - F11
+     - Each driver move cost about 1,800 time points, and looser tolerances stopped the runs.
+     - serious for CI time
+     - Moves that converge at the default truncation tolerance, and fewer devices.
+     - @F11@
+
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - In AP a P1B gate at VBST would put 4.5 V to 4.8 V across its oxide.
+     - fatal
+     - P1B's line gives VBST in SP and VDD in AP.
+     - Not built yet (boost).
+   * - A2
+     - A pump only adds charge, so after AS to SP the mid-rail gates would see 3.7 V to 4.0 V.
+     - serious
+     - Reservoir tied to VDD and clamped at VDD + 1.3 V.
+     - Not built yet (boost).
+   * - A3
+     - 30 mA at the bottom of SP at slow_cold leaves 1.697 V before any dead time.
+     - serious
+     - 30 mA is reported as the rail's minimum, and the datasheet states the load each corner
+       supports.
+     - Not built yet (heavy_load, datasheet).
+   * - A4
+     - On a wake the mid-rail gates start at VDD and READY rises before the pump has recovered.
+     - serious
+     - The reservoir keeps its charge in power-down, and VBST_OK joins ANALOG_OK.
+     - Not built yet (boost).
+   * - A5
+     - The measured run times contradicted the CPU table, and 60 calibration runs alone exceeded
+       CI.
+     - serious
+     - Calibration bench without the driver, bank or pump, and every bench timed at tt and
+       slow_cold.
+     - @A5@

@@ -40,9 +40,10 @@ chgtol=1e-16`, 1 us step limit) stopped at 17 us, and its steps stayed near 33 n
 (scratch runs at tt). The cell now has self-heating off. The startup bench gives the same
 figures at tt with it off, and passes at slow_cold and fast_hot.
 
-## Still open
+## Later stops
 
-With the transistor-level logic added, the monitor still stops with "timestep too small",
-reported on the bandgap's xq1, but now at the logic's clock edges. The same stop with a plain
-Gummel-Poon npn in place of npn13G2 shows that xq1 is only the first device whose convergence
-test fails there. That stop is followed in the note on the logic's clock edges.
+With the transistor-level logic added, the monitor still stopped with "timestep too small",
+reported on the bandgap's xq1, but at the logic's clock edges. The same stop with a plain
+Gummel-Poon npn in place of npn13G2 showed that xq1 is only the first device whose convergence
+test fails there. The logic now runs in Icarus (see the note on the calibration logic in the
+benches).

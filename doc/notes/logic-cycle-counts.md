@@ -2,8 +2,8 @@
 
 ## Failure
 
-The whole-monitor benches simulate the calibration logic on the kit's transistor-level
-standard cells. A logic-only run of the gate netlist at the typical corner took 124 s for
+The whole-monitor benches first simulated the calibration logic on the kit's transistor-level
+standard cells (see the note on the calibration logic in the benches). A logic-only run of the gate netlist at the typical corner took 124 s for
 10 us of clocked operation with `reltol=1e-4 method=gear` (2015 time points, 9129 Newton
 iterations), so each clock cycle costs about 12 s of CPU. The plan's sequence (16 clocks of
 FAST, 8 clocks a bit, 8 clocks of settling, 16 clocks of FAST again on a wake) made each
