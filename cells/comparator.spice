@@ -98,135 +98,51 @@ xr4 ref4 ref5 vss rppd w=0.5u l=428u
 xr5 ref5 ref6 vss rppd w=0.5u l=428u
 xr6 ref6 ref7 vss rppd w=0.5u l=428u
 xr7 ref7 vss vss rppd w=0.5u l=428u
-xmq dac_gate ref_gate vclamp vclamp sg13_hv_pmos w=1.25u l=10u as=0.425p ad=0.425p ps=3.18u pd=3.18u
+* the gate line's mirror is 1.38/10 against the two 1/10 on the string, for a step near 1.64 mV
+* at tt, so the span stays beyond 48 mV on both sides at every corner
+xmq dac_gate ref_gate vclamp vclamp sg13_hv_pmos w=1.38u l=10u as=0.4692p ad=0.4692p ps=3.44u pd=3.44u
 
 * fast-settle path: nine more reference currents into a short diode sized for the same gate
 * voltage at tt
-xmfast fast_src ref_gate vclamp vclamp sg13_hv_pmos w=11.25u l=10u as=3.825p ad=3.825p ps=23.18u pd=23.18u
+xmfast fast_src ref_gate vclamp vclamp sg13_hv_pmos w=12.42u l=10u as=4.2228p ad=4.2228p ps=25.52u pd=25.52u
 xmfastsw dac_gate fast_cn fast_src vclamp sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfastd fast_drain dac_gate vss vss sg13_hv_nmos w=8.4u l=10u as=2.856p ad=2.856p ps=17.48u pd=17.48u
 xfastsw fast_drain fast_c dac_gate vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* dac reference diode, 32 units
-xdref0 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref1 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref2 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref3 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref4 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref5 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref6 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref7 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref8 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref9 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref10 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref11 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref12 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref13 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref14 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref15 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref16 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref17 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref18 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref19 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref20 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref21 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref22 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref23 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref24 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref25 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref26 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref27 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref28 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref29 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref30 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdref31 dac_gate dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* dac reference diode, 32 units as one device
+xdref dac_gate dac_gate vss vss sg13_hv_nmos w=16u l=100u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
 
 * trim dac: each bit's cell goes to mirror to raise the trip point or to first to lower it;
 * t5 arrives inverted, so all-low trims give mid-scale
+* a cell of 2^k units is one device of 2^k fingers; the kit's mismatch scales with the total
+* width, so it spreads as the units would in sum
 * bit 0
-xb0u0 cell0 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb0u cell0 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb0up mirror t0_c cell0 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb0dn first t0_cn cell0 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 1
-xb1u0 cell1 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb1u1 cell1 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb1u cell1 dac_gate vss vss sg13_hv_nmos w=1u l=100u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 xb1up mirror t1_c cell1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb1dn first t1_cn cell1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 2
-xb2u0 cell2 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb2u1 cell2 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb2u2 cell2 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb2u3 cell2 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb2u cell2 dac_gate vss vss sg13_hv_nmos w=2u l=100u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
 xb2up mirror t2_c cell2 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb2dn first t2_cn cell2 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 3
-xb3u0 cell3 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb3u1 cell3 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb3u2 cell3 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb3u3 cell3 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb3u4 cell3 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb3u5 cell3 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb3u6 cell3 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb3u7 cell3 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb3u cell3 dac_gate vss vss sg13_hv_nmos w=4u l=100u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
 xb3up mirror t3_c cell3 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb3dn first t3_cn cell3 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 4
-xb4u0 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u1 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u2 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u3 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u4 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u5 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u6 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u7 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u8 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u9 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u10 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u11 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u12 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u13 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u14 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb4u15 cell4 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb4u cell4 dac_gate vss vss sg13_hv_nmos w=8u l=100u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
 xb4up mirror t4_c cell4 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb4dn first t4_cn cell4 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 5
-xb5u0 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u1 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u2 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u3 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u4 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u5 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u6 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u7 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u8 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u9 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u10 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u11 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u12 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u13 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u14 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u15 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u16 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u17 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u18 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u19 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u20 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u21 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u22 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u23 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u24 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u25 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u26 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u27 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u28 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u29 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u30 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb5u31 cell5 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb5u cell5 dac_gate vss vss sg13_hv_nmos w=16u l=100u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
 xb5up mirror t5_cn cell5 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb5dn first t5_c cell5 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

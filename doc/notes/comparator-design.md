@@ -14,8 +14,8 @@ and the output buffer see the rail.
 | input pair | PMOS 8/4 um pair with a four-unit tail (1 uA) from VCLAMP, NMOS mirror load 2/8 um | 1 uA |
 | gain stage | NMOS 1/4 um against a 60 nA current source, output swing 0 to VCLAMP | 60 nA |
 | restoring stage | inverter on VCLAMP, then a cross-coupled up-shifter and an inverter on the rail | none static |
-| trim DAC | 65 NMOS units of 0.5/100 um steered between the two load nodes | 0.29 uA, inside the pair's current |
-| DAC reference | OTA forcing VREF across eight units of the bias resistor (rppd 0.5/428 um), PMOS mirror into a 32-unit diode | 0.36 uA |
+| trim DAC | NMOS cells of 1 to 32 fingers of 0.5/100 um, a half-LSB unit and a fixed unit, steered between the two load nodes | 0.31 uA, inside the pair's current |
+| DAC reference | OTA forcing VREF across eight units of the bias resistor (rppd 0.5/428 um), PMOS mirror into a 32-finger diode | 0.36 uA |
 
 The tail, the gain-stage source and the OTA tail are mirrored from a PMOS diode on VCLAMP
 whose current comes from VBN, so they follow VCLAMP and hold their currents when it moves.
@@ -51,7 +51,13 @@ trip = vref + Vos + (d - 32) * LSB + (short ? 0 : LSB/2)
 
 with LSB = 2 Iu / gm of the pair. The unit current Iu is VREF across the rppd string, so the
 step in millivolts keeps the ratio of that string to the bias resistor, which sets the pair's
-gm. At the typical corner Iu is 4.4 nA, gm is 5.9 uS, and the step is 1.52 mV.
+gm. The mirror from the string into the DAC's gate line (1.38/10 um against two 1/10 um) sets
+Iu near 4.8 nA and the step near 1.64 mV at the typical corner.
+
+Bit k is one NMOS of 2^k fingers, each finger the 0.5/100 um unit, and the reference diode is
+one device of 32 fingers. The kit's mismatch divides the threshold and mobility spread by the
+square root of the total gate area, so one device of N fingers spreads like N units in sum.
+The half-LSB and fixed cells are single units.
 
 The calibration runs with short high and keeps a bit while out is high. The half-LSB unit then
 moves the trip point up by half a step when short opens, so the search rounds instead of
