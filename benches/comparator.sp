@@ -1,7 +1,7 @@
 comparator: trim dac transfer, span on each side, step and differential nonlinearity
 
 * schedule
-* the references wake at 2 us with their fast-settle, then each code of the list gets its own
+* the references wake on the rail ramp with their fast-settle, then each code of the list gets its own
 * segment: the tap parks 60 mV below while the code changes, comes back to the window's low
 * end, and ramps up and down across the predicted trip point
 .param t_start=80u park=2u settle=4u window=6m slope=0.5e3 ramp={2*window/slope}
@@ -10,15 +10,20 @@ comparator: trim dac transfer, span on each side, step and differential nonlinea
 .csparam t_start={t_start} park={park} settle={settle} ramp={ramp} slope={slope}
 .csparam segment={segment} half={vdd/2}
 
-* rail, and the comparator on its own supply branch for its current
-vrail vdd 0 {vdd}
+* rail, ramped in 10 us, and the comparator on its own supply branch for its current
+vrail vdd 0 pwl(0 0 10u {vdd})
 vsupply vdd vdd_comp 0
 vvddd vddd 0 {vddd}
 
-* bias and reference, woken at 2 us
+* bias and reference, woken as the rail passes 1.4 V with their fast-settle until 60 us, as the
+* driver wakes them in the monitor; waking them on a settled rail stopped the run at fast_hot
 xbias vdd 0 pd_ref vbg vbp vbpc vbn vbnc bias_ok rail_ok vddd logic_off bias
 xbandgap vdd 0 pd_ref fast vbp vbpc vbn vbnc vbg vref vref_ok bandgap
-vpd_ref pd_ref 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+.param t_wake={10u*1.4/vdd}
+vpd_plan pd_plan 0 pwl(0 1 {t_wake} 1 {t_wake + 10n} 0)
+vfast_plan fast_plan 0 pwl(0 0 {t_wake} 0 {t_wake + 10n} 1 60u 1 60.01u 0)
+bpd_ref pd_ref 0 v = v(vdd) * v(pd_plan)
+bfast fast_s 0 v = v(vdd) * v(fast_plan)
 
 * codes in the order of the list, each bit through 1 kohm and 10 pF as from an up-shifter
 * code 0, 1, 7, 8, 15, 16, 31, 32, 47, 48, 62, 63; t5 is inverted
@@ -26,7 +31,7 @@ vpd_ref pd_ref 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 .param s4={s3 + segment} s5={s4 + segment} s6={s5 + segment} s7={s6 + segment}
 .param s8={s7 + segment} s9={s8 + segment} s10={s9 + segment} s11={s10 + segment}
 .param e=10n
-vt5 t5_s 0 pwl(0 {vdd} {s7 + 1u} {vdd} {s7 + 1u + e} 0)
+vt5 t5_s 0 pwl(0 0 10u {vdd} {s7 + 1u} {vdd} {s7 + 1u + e} 0)
 vt4 t4_s 0 pwl(0 0 {s5 + 1u} 0 {s5 + 1u + e} {vdd} {s7 + 1u} {vdd} {s7 + 1u + e} 0
 + {s9 + 1u} 0 {s9 + 1u + e} {vdd})
 vt3 t3_s 0 pwl(0 0 {s3 + 1u} 0 {s3 + 1u + e} {vdd} {s5 + 1u} {vdd} {s5 + 1u + e} 0
@@ -48,7 +53,6 @@ vt0 t0_s 0 pwl(0 0 {s1 + 1u} 0 {s1 + 1u + e} {vdd} {s3 + 1u} {vdd} {s3 + 1u + e}
 + {s6 + 1u} 0 {s6 + 1u + e} {vdd} {s7 + 1u} {vdd} {s7 + 1u + e} 0
 + {s8 + 1u} 0 {s8 + 1u + e} {vdd} {s9 + 1u} {vdd} {s9 + 1u + e} 0
 + {s11 + 1u} 0 {s11 + 1u + e} {vdd})
-vfast fast_s 0 pwl(0 0 2u 0 2.01u {vdd} 60u {vdd} 60.01u 0)
 vpd pd_s 0 0
 vshort short_s 0 0
 rt5 t5_s t5 1k

@@ -1,4 +1,4 @@
-comparator: trim dac transfer, half-lsb cell, calibration, current, wake and rail step
+comparator_char: trim dac transfer, half-lsb cell, calibration, current, wake and rail step
 .csparam rail = {vdd}
 
 * every stimulus is a piecewise-linear wave that the control section writes before each run
@@ -106,7 +106,7 @@ let seg_fast = vector(120) * 0
 let seg_short = vector(120) * 0
 let seg_rail = vector(120) * 0
 let vref_nominal = 0.4
-let lsb_nominal = 0.001524
+let lsb_nominal = 0.00164
 let i_comp_ua = 0
 let i_pd_na = 0
 let t_decision_us = 0

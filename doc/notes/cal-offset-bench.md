@@ -61,3 +61,36 @@ risen, an edge is missing from its window, a code bit read from the logic differ
 bit on the rail side (at t_cal and before the probe, and again at the end), the probe did not
 move each code by exactly 16, or a flag was low before SETTLED. Each measure is preset to a
 value that fails, so a failed measure counts as missing rather than keeping an old value.
+
+## Options and run time
+
+The deck sets no option of its own. d_cosim lowers the truncation tolerance to 1 for the whole
+circuit, and the earlier deck's `xtrtol=7` undid that. Scratch runs at tt (1.33/10 um gate-line
+mirror, otherwise the cell as now) with the signoff options `reltol=1e-4 method=gear`:
+
+| variant | result | CPU (s) | points (accepted, rejected) |
+|---|---|---|---|
+| 5 us rail ramp, pd_a released at 6 us | stop at 30.0 us, at the SETTLED edge | 76 | 2,182, 896 |
+| same with `xtrtol=7` | stop at 13.2 us | 48 | 1,058, 462 |
+| same with `xtrtol=7 chgtol=1e-15` | stop at 8.9 us | 62 | 1,691, 775 |
+| 10 us rail ramp, pd_a released at 1.4 V, `xtrtol=7` | stop at 14.4 us | 39 | |
+| 10 us rail ramp, pd_a released at 1.4 V (the deck) | complete | 197 | 9,082, 3,100 |
+
+Every stop was "timestep too small" reported on the bandgap's npn13G2. The clock is a pulse with
+5 ns edges, and neither the sine clock nor the charge tolerance of the earlier deck was needed
+at tt or fast_hot. In the complete run the start-up to 10 us took 1,728 points, 10 us to 30 us
+317, the calibration about 3,650 (about 70 a clock cycle), each comparator edge 180 to 210, and
+the ramps about one a microsecond. A point costs about 16 ms, so the run is about twice the
+90 s target.
+
+## Figures
+
+Schematic, no mismatch, `signoff sim signoff/illas.toml cal_offset --corner C --samples 0 -j 1`:
+
+| corner | offset_mv | raw_offset_mv | step L, H (mV) | codes L, H | READY | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.572 | 0.261 | 1.638, 1.640 | 31, 31 | 80.5 us | about 200 |
+| fast_hot | 0.502 | 0.387 | 1.703, 1.704 | 31, 31 | 80.5 us | about 215 |
+| slow_cold | no figure | | | | | over 475, stopped by the 8-minute time-out then set |
+
+The bench's time-out is now 15 minutes, and slow_cold has not been run to its end.

@@ -111,5 +111,7 @@ rail-step and wake cases are described in the testbench note.
 | step_false_20mv | 0 | 0 | count |
 | step_false_5mv | 0 | 0 | count |
 
-At slow_cold the span falls 1 mV short of 48 mV on the high side, because the step is 3 %
-small there.
+At slow_cold the span fell 1 mV short of 48 mV on the high side, because the step is 3 %
+small there. These figures are from the 1.25/10 um gate-line mirror and the DAC of single
+units. The mirror is now 1.38/10 um, and the DAC figures with it are in the note on the
+comparator trim span.

@@ -1,5 +1,11 @@
 # Comparator testbench method
 
+The characterization testbench below is benches/comparator_char.sp. The signoff bench,
+benches/comparator.sp, keeps only the DAC transfer: one transient in which the tap ramps across
+the trip points of codes 0, 1, 7, 8, 15, 16, 31, 32, 47, 48, 62 and 63 at 0.5 mV/us, each from a
+window centred on the trip point that a 1.64 mV step predicts. It prints the span on each side of
+code 32, the step, the DNL over the carries, the delay and the supply current.
+
 ## Failure
 
 The trip points were first taken from DC sweeps of the tap. The operating point of the bias,
