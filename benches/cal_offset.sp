@@ -43,10 +43,10 @@ xdn_a a a_d vddd vdd 0 lvldn
 xdn_b b b_d vddd vdd 0 lvldn
 
 * what the driver gives in the monitor
-* pd_a is held until the rail ramp passes 1.4 V, as the driver's power-on flag holds it. SETTLED stands
-* for the driver's settle timer and rises at t_settle; the control section voids the run unless
-* BIAS_OK, RAIL_OK and VREF_OK were all high for the 10 us before it. ANALOG_OK and REF_FAST
-* then come from the driver's own output gates.
+* pd_a is held until the rail ramp passes 1.4 V, as the driver's power-on flag holds it.
+* SETTLED stands for the driver's settle timer and rises at t_settle, and the control section
+* voids the run unless BIAS_OK, RAIL_OK and VREF_OK were all high for the 10 us before it.
+* ANALOG_OK and REF_FAST then come from the driver's own output gates.
 vpd_plan pd_plan 0 pwl(0 1 {t_release} 1 {t_release + 10n} 0)
 bpd_a pd_a_s 0 v = v(vdd) * v(pd_plan)
 rpd_a pd_a_s pd_a 1k
