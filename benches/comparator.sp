@@ -150,7 +150,6 @@ let misses = 0
 
 * trip point of each code: the mean of the tap against vref at the output's rising edge on the
 * up ramp and its falling edge on the down ramp, so the comparator's delay cancels
-compose codes values 0 1 7 8 15 16 31 32 47 48 62 63
 let trips = vector(12)*0
 let delays = vector(12)*0
 let k = 0
