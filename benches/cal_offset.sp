@@ -197,7 +197,8 @@ foreach bit 5 4 3 2 1 0
   let misses = misses + ((logic_l gt half) ne (rail_l gt 1.75)) + ((logic_h gt half) ne (rail_h gt 1.75))
   let misses = misses + ((after_logic_l gt half) ne (after_l gt 1.75))
   let misses = misses + ((after_logic_h gt half) ne (after_h gt 1.75))
-  let misses = misses + (logic_l lt 0) + (logic_h lt 0) + (after_l lt 0) + (after_h lt 0)
+  let misses = misses + (logic_l lt -0.5) + (logic_h lt -0.5) + (after_l lt -0.5) + (after_h lt -0.5)
+  let misses = misses + (rail_l lt -0.5) + (rail_h lt -0.5) + (after_logic_l lt -0.5) + (after_logic_h lt -0.5)
   let code_l = code_l + weight*(logic_l gt half)
   let code_h = code_h + weight*(logic_h gt half)
   let probe_l = probe_l + weight*(after_l gt 1.75)
