@@ -94,3 +94,22 @@ Schematic, no mismatch, `signoff sim signoff/illas.toml cal_offset --corner C --
 | slow_cold | no figure | | | | | over 475, stopped by the 8-minute time-out then set |
 
 The bench's time-out is now 15 minutes, and slow_cold has not been run to its end.
+
+## Mismatch samples
+
+`signoff sim signoff/illas.toml cal_offset --corner tt --samples 20 -j 2`, stopped after 12
+samples for lack of time. Each sample took 160 s to 280 s of CPU.
+
+| sample | offset_mv | raw_offset_mv | step L, H (mV) | codes L, H |
+|---|---|---|---|---|
+| 1 | 0.958 | 3.358 | 1.923, 1.638 | 31, 30 |
+| 3 | 0.424 | 4.994 | 1.647, 1.539 | 30, 35 |
+| 6 | 0.246 | 1.081 | 1.680, 1.697 | 31, 32 |
+| 11 | 0.768 | 0.355 | 1.647, 1.558 | 32, 32 |
+
+Samples 2, 5 and 12 stopped with "timestep too small" at 219.9 us, 215.4 us and 153.1 us, at
+comparator edges of the 1.75 V ramps. Samples 4, 7, 9 and 10 found every crossing but were
+voided by the bench itself, whose test for a failed code measure (a reading below 0 V) also
+caught low code bits that read a fraction of a nanovolt below 0 V. The test is now against
+-0.5 V, and those samples have not been rerun. Sample 8 missed three crossings as well. The step
+of 1.92 mV on comparator L of sample 1 is far from the others and has not been explained.
