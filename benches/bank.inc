@@ -1,7 +1,7 @@
 * scaled four-cell bank with its nine switches, for benches only
 * cells: ideal capacitance with series and leakage resistance
 .subckt bank vdd vss bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
-+ ccell=1u esr=0.5 rleak=2meg vc0=0.65
++ ccell=1u esr=0.5 rleak=2meg vc0=0.65 cnode=50p
 c1 c1p vss {ccell} ic={vc0}
 r1 c1p bot {esr}
 rl1 bot vss {rleak}
@@ -14,6 +14,16 @@ rl3 n_b n_c {rleak}
 c4 c4p n_a {ccell} ic={vc0}
 r4 c4p vdd {esr}
 rl4 vdd n_a {rleak}
+
+* board and terminal capacitance of each cell node
+* With every switch off, the inner cells float as pairs held only by junction capacitance, and
+* the first making edge snapped them through volts in picoseconds.
+cn_a n_a vss {cnode}
+cn_b n_b vss {cnode}
+cn_c n_c vss {cnode}
+cn_d n_d vss {cnode}
+cn_e n_e vss {cnode}
+cn_bot bot vss {cnode}
 
 * series switches
 xs1 n_a g_s1 n_b vdd sg13_hv_pmos w=800u l=0.4u ng=80 as=272p ad=272p ps=1.6m pd=1.6m

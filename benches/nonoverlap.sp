@@ -11,9 +11,7 @@ rbank vdd bank_top 20
 xbank bank_top 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
 + ccell=10n esr=0.5 rleak=2meg vc0=0
 
-* the kit's MOS models have no Newton limiting, and a fast edge that starts inside a long step
-* can throw the solution off for good. A charge tolerance below the charge of the driver's
-* small nodes keeps the step short at every edge.
+* the small stack nodes of the gates drift under the default charge tolerance and stop the run
 .option chgtol=1e-16
 
 * bias and reference
@@ -68,13 +66,19 @@ cw_ref_fast ref_fast 0 40f
 cw_analog_ok analog_ok 0 30f
 
 .control
+save xbank.n_a xbank.n_b xbank.n_c xbank.n_d xbank.n_e bot bank_top
 save vdd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b sl sh pd pd_a analog_ok ref_fast xdrv.run
-tran 40n 182u
+tran 1u 182u
+
+let failed = 0
+let last = length(time) - 1
+if time[last] lt 181.9e-6
+  let failed = failed + 1
+end
 
 let half = rail/2
 let tenth = rail/10
 let nearly = rail*0.9
-let failed = 0
 let overlaps = 0
 
 * drive of each switch, high when the switch is on
@@ -308,6 +312,27 @@ foreach at 67.9e-6 83.9e-6 91.9e-6 117.9e-6 123.9e-6 150.4e-6 176.4e-6 181.9e-6
   end
 end
 
+* largest gate-source and gate-drain voltage of the nine switches
+let gate_stress_v = 0
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_s1) - v(xbank.n_a))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_s1) - v(xbank.n_b))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_s2) - v(xbank.n_e))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_s2) - v(bot))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_s3) - v(xbank.n_d))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_s3) - v(xbank.n_c))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_p1t) - v(bank_top))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_p1t) - v(xbank.n_b))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_p1b) - v(xbank.n_a))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_p1b) - v(xbank.n_c))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_p2t) - v(bot))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_p2t) - v(xbank.n_d))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_p2b) - v(xbank.n_e))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_p2b))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_p3t) - v(bank_top))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_p3t) - v(xbank.n_d))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_p3b) - v(xbank.n_c))))
+let gate_stress_v = max(gate_stress_v, vecmax(abs(v(g_p3b))))
+
 echo "nonoverlap: $&failed failed checks, $&overlaps overlaps"
 if failed gt 0 or overlaps gt 0
   let dead_min_ns = 0
@@ -316,6 +341,7 @@ if failed gt 0 or overlaps gt 0
   let pd_moves_lost = 99
   let blank_ignored = 0
   let poweron_as = 0
+  let gate_stress_v = 99
 end
 echo "dead_min_ns = $&dead_min_ns"
 echo "dead_max_ns = $&dead_max_ns"
@@ -323,5 +349,6 @@ echo "illegal_moves = $&illegal_moves"
 echo "pd_moves_lost = $&pd_moves_lost"
 echo "blank_ignored = $&blank_ignored"
 echo "poweron_as = $&poweron_as"
+echo "gate_stress_v = $&gate_stress_v"
 .endc
 .end

@@ -57,12 +57,6 @@ xn2 y m1 vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xp2 y m1 vdd vdd sg13_hv_pmos w=20u l=0.4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 .ends drv_line
 
-.subckt drv_line_n a y vdd vss
-xn0 m0 a vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp0 m0 a vdd vdd sg13_hv_pmos w=1.25u l=0.4u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-xline m0 y vdd vss drv_line
-.ends drv_line_n
-
 * non-overlap delay, rppd into cmim
 .subckt drv_delay in out vdd vss
 xinv in in_n vdd vss drv_inv
@@ -72,29 +66,36 @@ xc ramp vss cap_cmim w=36.5u l=36.5u
 * fast reset so that a short break leaves no charge behind
 xrst ramp in_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdet ramp ramp_n vdd vss drv_sense
-* the detector snaps the ramp to the rail once it trips, so the slow crossing is brief
-xsnap ramp ramp_n vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 100 fF slows the detector's edge to about 10 ns. The step control then shortens the step
+* before the gates that follow switch. With 5 fF the slow ramp's crossing, the run latch and
+* the line drivers all fell inside one 100 ns step and Newton diverged.
+xdc ramp_n vss cap_cmim w=8u l=8u
 xout ramp_n out vdd vss drv_inv
 .ends drv_delay
 
 * bias current timer
-.subckt drv_timer run reset done vdd vss vbp vbpc
-xgate run det charge_n vdd vss drv_nand2
+.subckt drv_timer run reset done vdd vss vbp vbpc bias_on
+xgate run charge_n vdd vss drv_inv
 xsw top charge_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmir mid vbp top vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcas ramp vbpc mid vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 3.8 pF reaches the nmos threshold in about 10 us at the bias current
 xc ramp vss cap_cmim w=50u l=50u
 xrst ramp reset vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* weak pull-up puts the trip point near the nmos threshold, whatever the rail
-xdn det ramp vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdp det ramp vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* once tripped, the mirror stops and the ramp is taken to the rail, which leaves no current in
-* the weak pull-up, and done holds det low until the timer stops
-xsnap ramp det vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlock1 det done lock vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlock2 lock run vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-cwire det vss 5f
+* i0/4 pull-up against a long nmos, so the trip sits near its threshold whatever the rail
+* The detector has no positive feedback on purpose. A snap on the slow ramp let a long time
+* step land across it, and Newton left NaN in every retry. The ramp runs on to the rail,
+* which turns the pull-up off.
+xdref pref vbp vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* full pull-up while the bias is off, so an unfinished count holds until the bias returns
+xdoff pref bias_on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdrst det run vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdp det ramp pref vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn det ramp vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* det has only current-source loads, so it is given 100 fF and slews over about a
+* microsecond, which the step control follows. With 5 fF it crossed the rail inside one long
+* step and Newton diverged.
+xdc det vss cap_cmim w=8u l=8u
 xout det done vdd vss drv_inv
 .ends drv_timer
 
@@ -137,11 +138,11 @@ xsr0 rail_ok vref_ok ref_ready_n vdd vss drv_nand2
 xsr3 ref_ready_n ref_ready vdd vss drv_inv
 xsr1 ref_ready settled rail_or_settled_n vdd vss drv_nor2
 xsr2 bias_ok_n rail_or_settled_n settle_run vdd vss drv_nor2
-xsettle settle_run bias_ok_n settled vdd vss vbp vbpc drv_timer
+xsettle settle_run bias_ok_n settled vdd vss vbp vbpc pd_a_n drv_timer
 xset_n settled settled_n vdd vss drv_inv
 
 * blanking timer, held in reset from a state change to its making edge
-xblank idle moving blank_done vdd vss vbp vbpc drv_timer
+xblank idle moving blank_done vdd vss vbp vbpc pd_a_n drv_timer
 
 * first decision, 450 ns after the settle timer, and held until the next power-on
 xrund settled settled_late vdd vss drv_delay
@@ -237,14 +238,14 @@ xgo5 s3_on run s3_go_n vdd vss drv_nand2
 xgo6 s3_go_n s3_go vdd vss drv_inv
 xgo7 p3_on run p3_go_n vdd vss drv_nand2
 xgo8 p3_go_n p3_go vdd vss drv_inv
-xls1 series_go g_s1 vdd vss drv_line_n
+xls1 series_go_n g_s1 vdd vss drv_line
 xls2 series_go g_s2 vdd vss drv_line
 xls3 s3_go g_s3 vdd vss drv_line
-xlp1t parallel_go g_p1t vdd vss drv_line_n
+xlp1t parallel_go_n g_p1t vdd vss drv_line
 xlp1b parallel_go g_p1b vdd vss drv_line
-xlp2t parallel_go g_p2t vdd vss drv_line_n
+xlp2t parallel_go_n g_p2t vdd vss drv_line
 xlp2b parallel_go g_p2b vdd vss drv_line
-xlp3t p3_go g_p3t vdd vss drv_line_n
+xlp3t p3_go_n g_p3t vdd vss drv_line
 xlp3b p3_go g_p3b vdd vss drv_line
 
 * weak power-on pulls, every switch off

@@ -1,46 +1,54 @@
 # Convergence of the driver in transient runs
 
-## Failure
+## Mechanism
 
-With the real bias and bandgap in place, the nonoverlap bench stopped with "Timestep too small"
-at the typical corner at both 1.7 V and 3.6 V, each time within a few nanoseconds of a driver
-edge: a delay detector tripping about 0.4 us after a decision, a timer tripping, or the latch
-flipping on an input edge. ngspice reported every node as NaN on the rejected point, and the run
-could not recover from it. The same stop occurred with the bandgap replaced by a fixed VBG and
-with the bank replaced by 2 pF gate loads, so neither of them caused it. A driver-only deck at
-3.6 V with ideal bias lines stopped at the first delay trip (50.40 us) in all four variants of
-the input timing that were tried.
+The kit's MOS models run as compiled Verilog-A without Newton limiting, and ngspice retries a
+rejected time point from the last Newton iterate, not from the last accepted solution. One
+Newton failure that leaves a wild or NaN iterate therefore stops the run with "timestep too
+small", and the device named in the message (often the bandgap's npn13G2 xq1) is only the last
+one whose own limiting fired. A failure is most likely where a long time step lands on an event
+that the step control cannot see coming: a slow ramp crossing a high-gain threshold, a node
+held only by current sources, or a node that floats.
 
-The kit's MOS and resistor models run as compiled Verilog-A and have no Newton limiting. A fast
-edge that starts inside a long time step can throw an iterate far off, and once an iterate has
-gone to NaN every retry of the point starts from it, so the step shrinks until the run stops.
-The default charge tolerance (1e-14 C) is larger than the charge swing of the driver's small
-nodes, which are a few femtofarads, so the time step stayed at its maximum right up to such an
-edge.
+## Failures and fixes
 
-## Fix
+The nonoverlap bench was run with the signoff options (`reltol=1e-4 method=gear`), without the
+charge tolerance and with a 1 us step argument, and saved waveforms were read at each stop.
 
-| change | where |
+| stop | cause | fix |
+|---|---|---|
+| settle timer trip, 22.2 us (tt, 3.6 V, switch gate loads in place of the bank) | the snap pmos and the lock pair made the trip regenerative on a 3.8 pF ramp that rose by 60 mV a microsecond, with steps of 0.1 us to 0.6 us | timer without positive feedback (below) |
+| same trip, after the lock was removed | the snap alone was still regenerative through the ramp | snap removed |
+| first making edge, 17.0 us (fast_hot, 3.6 V) | with every switch off the inner cell pairs of the bench bank float on junction capacitance, and S2 pulled n_e and n_d through 1.9 V in about 0.1 ns | 50 pF of board and terminal capacitance on every cell node of the bench bank |
+| non-overlap delay trip, 68.36 us (tt, 3.6 V, gate loads) | the detector snap on the RC ramp | snap removed, the RC ramp runs on to the rail |
+| blank timer trip, 77 us (tt, 3.6 V) | the detector node, held by a current-source pull-up and a 5 fF wire, crossed the rail inside one 1 us step | 100 fF on the detector node |
+| run delay trip, 22.9 us (tt, 3.6 V) | the delay detector, the run latch and the line drivers all switched inside one 100 ns step | 100 fF on the delay detector's output |
+| settle timer stack node at 8.8 V, 21.8 us (tt, 3.6 V) | the NAND that gated the mirror left its inner node floating once run was high and det low | mirror gated by run alone, and the NAND removed |
+
+## Timer
+
+The detector's pull-up is now an i0/4 copy of the bias current in series with a pmos gated by
+the ramp, against a 0.5/2 um nmos, so the trip sits just below the nmos threshold at either end
+of the rail and there is no positive feedback. After the trip the ramp runs on to the rail at
+i0, which turns the pull-up off. While the ramp crawls, the pull-up draws at most i0/4. A pmos
+gated by run pulls det high whenever the timer is stopped, so the blanking starts at the
+breaking edge, and a pmos gated by PD_A_N keeps the pull-up while the bias is off, so an
+unfinished count holds through a power-down.
+
+## What is still open
+
+With these fixes the runs still stopped at default charge tolerance, in the driver and outside
+it:
+
+| stop | where |
 |---|---|
-| charge tolerance of 1e-16 C, so the step shortens as soon as a small node moves | nonoverlap bench |
-| maximum step of 40 ns (step argument of the transient) | nonoverlap bench |
-| an estimated 5 fF of wiring on every gate output and on the timer's detector node | driver |
-| the delay detector pulls its ramp to the rail once it trips, and each timer latches its detector node, so no slow crossing lingers at mid-rail | driver |
-| the held rail feeds the bench bank through 20 ohm, so that each move recharges the cells with tens of milliamperes rather than amperes | nonoverlap bench |
+| first edge of a decision, 92.0 us (tt, 3.6 V, 50 ns step limit) and 68.0 us (tt, 3.6 V, first netlist) | inner stack nodes of NAND and NOR gates float when both devices are off and drift under the default charge tolerance |
+| bias start-up, 11.5 us (tt, 3.6 V) | the bias node pself floats (read at -2.5 V on a 2.1 V rail) while both its pmos are off |
+| VREF check, 12.8 us and 13.3 us (tt, 3.6 V) | the bandgap's check stage (node low) has a current-source load and crosses the rail in a few steps |
+| wake, 95.3 us (tt, 3.6 V, gate loads) | bias and bandgap restart after power-down |
 
-With the charge tolerance alone the driver-only deck passed in all four variants. The full bench
-now runs to the end at both rails at the typical, slow and fast corners. These did not help on
-their own: gmin of 1e-11, up to 200 Newton iterations a point, RELTOL of 1e-3, looser ABSTOL and
-VNTOL, RSHUNT from 1e9 to 1e12 ohm, the KLU solver, trapezoidal integration and a 5 ns maximum
-step. Backward Euler (maxord of 1) ran both rails through but took 9 and 14 minutes.
-
-The cost is run time. With the configuration's options (RELTOL of 1e-4, Gear and TRTOL of 1) the
-bench takes 329 s at 1.7 V and 397 s at 3.6 V at the typical corner, against an aim of 3
-minutes. Each break or make edge costs 1000 to 2000 time points within 100 ns, and each
-power-down and restart about 2000 more, while the quiet stretches run at the 40 ns maximum step.
-The bench bank adds nothing measurable: the same run with 2 pF gate loads in its place took as
-many points. With TRTOL at its default the same events cost about half as many points. A charge
-tolerance of 1e-15 C cut the points by about a third at 3.6 V and also ran through at 1.7 V at
-the typical corner, but has not been run at the other corners.
-
-Any deck that contains the driver needs the same charge tolerance.
+Neither gmin of 1e-10 nor RSHUNT of 1e10 ohm, more Newton iterations (itl4 of 100) or a 50 ns
+step limit made the bench run to its end. The bench therefore keeps a charge tolerance of
+1e-16 C, which keeps the stack nodes in the step control, but no longer a step limit. The bias
+and bandgap nodes above need the same treatment as the driver's timer (a capacitance that the
+step control can follow, or no floating node) before the charge tolerance can go.

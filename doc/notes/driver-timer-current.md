@@ -24,11 +24,10 @@ long after each move:
 
 ## Fix
 
-The charging switch is now driven by a NAND of RUN and the detector node, so the mirror stops at
-the trip. A 0.5/1 um PMOS gated by the detector node then takes the ramp to the rail, which
-turns the weak pull-up off. An NMOS pair gated by DONE and RUN holds the detector node low until
-the timer is reset, which also makes the trip regenerative. The same measurement now reads 0.04
-nA to 0.18 nA in every window at both rails.
-
-The ramp jumps to the rail only after the mirror's switch has opened, so the only path from that
-step into the shared bias lines is the overlap capacitance of the cascode.
+The first fix stopped the mirror at the trip and snapped the ramp to the rail, with a lock on the
+detector node. That snap stopped runs at the default charge tolerance (see the note on driver
+convergence), so the detector's pull-up is now limited to an i0/4 copy of the bias current and
+the mirror runs on after the trip until the ramp reaches the rail. The crawl then costs at most
+i0/4 in the pull-up and i0 in the mirror after each trip, for a time estimated from i0 into
+3.8 pF at about 12 us at 1.7 V and 45 us at 3.6 V, and nothing once the ramp is at the rail.
+The supply current of the new timer has not been simulated yet.
