@@ -13,6 +13,8 @@ xbank bank_top 0 bot g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b bank
 
 * the small stack nodes of the gates drift under the default charge tolerance and stop the run
 .option chgtol=1e-16
+* the step argument of tran (40 ns) also limits the step, because the bias and bandgap start-ups
+* and wakes stop the run without it
 
 * bias and reference
 xbias vdd 0 pd_a vbg vbp vbpc vbn vbnc bias_ok rail_ok vddd logic_off bias
@@ -68,7 +70,7 @@ cw_analog_ok analog_ok 0 30f
 .control
 save xbank.n_a xbank.n_b xbank.n_c xbank.n_d xbank.n_e bot bank_top
 save vdd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b sl sh pd pd_a analog_ok ref_fast xdrv.run
-tran 1u 182u
+tran 40n 182u
 
 let failed = 0
 let last = length(time) - 1

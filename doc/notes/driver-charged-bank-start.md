@@ -104,9 +104,11 @@ slow_cold its power-on window was empty and its moves came before the driver ran
 start at 68 us. At 1.7 V every corner then passes (dead time 535.7 ns to 543.9 ns at slow_cold,
 380.8 ns to 387.3 ns at fast_hot), with no illegal move and no lost power-down.
 
-At 3.6 V the runs at slow_cold and fast_hot stop with "timestep too small" on the bench bank's
-mid-rail switch xs3 (30.7 us and 17.0 us) as the first decision makes all-series into the empty
-bench cells, with several gates kicked at once through the switches. At tt and 3.6 V the same
-step passes. A 10 us rail ramp, `rshunt=1e12`, and 100 ohm instead of 20 ohm in the bench's
-bank feed each gave the same stop at fast_hot (scratch runs). The cause is not found yet, and
-both non-overlap rows stay pending at those two corners.
+At 3.6 V the runs at slow_cold and fast_hot stopped with "timestep too small" on the bench
+bank's mid-rail switch xs3 (30.7 us and 17.0 us) as the first decision made all-series into the
+empty bench cells. With every switch off, the inner cell pairs float on junction capacitance
+alone, and the first making edge pulled them through about 1.9 V in 0.1 ns. Each cell node of
+the bench bank now has 50 pF of board and terminal capacitance. With that and the driver
+changes in the note on driver convergence, the run at slow_cold and 3.6 V reached its end
+(dead time 544.5 ns to 549.7 ns), and the one at fast_hot and 3.6 V passed its first decision
+and stopped later, at 176.5 us (both without a step limit).

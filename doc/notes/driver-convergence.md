@@ -48,7 +48,26 @@ it:
 | wake, 95.3 us (tt, 3.6 V, gate loads) | bias and bandgap restart after power-down |
 
 Neither gmin of 1e-10 nor RSHUNT of 1e10 ohm, more Newton iterations (itl4 of 100) or a 50 ns
-step limit made the bench run to its end. The bench therefore keeps a charge tolerance of
-1e-16 C, which keeps the stack nodes in the step control, but no longer a step limit. The bias
-and bandgap nodes above need the same treatment as the driver's timer (a capacitance that the
-step control can follow, or no floating node) before the charge tolerance can go.
+step limit alone made the bench run to its end. The bench therefore keeps a charge tolerance of
+1e-16 C, which keeps the stack nodes in the step control. Without a step limit it ran to its
+end at 3.6 V at tt and slow_cold, but stopped at fast_hot and 3.6 V (176.5 us, in the last
+power-down move) and at tt and 1.7 V (27.0 us, in the bias and bandgap start), so the 40 ns step
+argument of the transient stays too. The bias and bandgap nodes above need the same treatment
+as the driver's timer (a capacitance that the step control can follow, or no floating node)
+before either option can go.
+
+## Runs
+
+Scratch runs of benches/nonoverlap.sp with the signoff options, single-threaded.
+
+| corner, rail | deck options | dead time | flags | gate stress | points | CPU |
+|---|---|---|---|---|---|---|
+| tt, 3.6 V | chgtol 1e-16, 1 us step argument | 460.5 ns to 465.4 ns | all pass | 5.44 V | 24,083 | 657 s |
+| slow_cold, 3.6 V | chgtol 1e-16, 1 us step argument | 544.5 ns to 549.7 ns | all pass | 5.46 V | 24,572 | 1,331 s |
+| fast_hot, 3.6 V | chgtol 1e-16, 1 us step argument | stop at 176.5 us | | | 20,396 | 609 s |
+| tt, 1.7 V | chgtol 1e-16, 1 us step argument | stop at 27.0 us | | | 1,984 | 58 s |
+| tt, 1.7 V | chgtol 1e-16, 40 ns step argument (as committed) | 476.2 ns to 482.4 ns | all pass | 2.30 V | 23,280 | 691 s |
+
+A point costs about 27 ms, 82 % of it in device loading. A plain move takes about 1,700 points
+and a move with a power-down and its wake 3,400 to 4,200, so the moves are no cheaper than
+before, and the 3-minute aim is not met.
