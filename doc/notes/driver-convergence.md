@@ -54,7 +54,8 @@ end at 3.6 V at tt and slow_cold, but stopped at fast_hot and 3.6 V (176.5 us, i
 power-down move) and at tt and 1.7 V (27.0 us, in the bias and bandgap start), so the 40 ns step
 argument of the transient stays too. The bias and bandgap nodes above need the same treatment
 as the driver's timer (a capacitance that the step control can follow, or no floating node)
-before either option can go.
+before either option can go. The committed deck has not yet been run at slow_cold or fast_hot
+at 1.7 V, or at 3.6 V at tt and slow_cold.
 
 ## Runs
 
@@ -67,6 +68,7 @@ Scratch runs of benches/nonoverlap.sp with the signoff options, single-threaded.
 | fast_hot, 3.6 V | chgtol 1e-16, 1 us step argument | stop at 176.5 us | | | 20,396 | 609 s |
 | tt, 1.7 V | chgtol 1e-16, 1 us step argument | stop at 27.0 us | | | 1,984 | 58 s |
 | tt, 1.7 V | chgtol 1e-16, 40 ns step argument (as committed) | 476.2 ns to 482.4 ns | all pass | 2.30 V | 23,280 | 691 s |
+| fast_hot, 3.6 V | chgtol 1e-16, 40 ns step argument (as committed) | 388.6 ns to 393.1 ns | all pass | 5.42 V | 28,172 | 848 s |
 
 A point costs about 27 ms, 82 % of it in device loading. A plain move takes about 1,700 points
 and a move with a power-down and its wake 3,400 to 4,200, so the moves are no cheaper than
