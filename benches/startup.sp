@@ -3,12 +3,13 @@ startup: the bias and the reference leave their zero-current state on a 10 us an
 .csparam rail = {vdd}
 
 * copy a: 10 us ramp with fast low, power-down from 400 us to 500 us, then a wake with fast held
-* high for 16 us as the logic does; the logic supply drops at 600 us and ramps back to 1.32 V
-* by 880 us for the logic_off threshold
+* high for 16 us as the logic does; the logic supply drops at 420 us in power-down and returns
+* at 450 us, then drops at 600 us in operation and ramps back to 1.32 V from 620 us for the
+* logic_off threshold
 vrail_a vdd_a 0 pwl(0 0 10u {vdd})
 vbias_supply_a vdd_a vdd_bias_a 0
 vref_supply_a vdd_a vdd_ref_a 0
-vlogic_a logic_s_a 0 pwl(0 0 10u {vddd} 600u {vddd} 601u 0 880u 1.32)
+vlogic_a logic_s_a 0 pwl(0 0 10u {vddd} 420u {vddd} 421u 0 450u 0 451u {vddd} 600u {vddd} 601u 0 620u 0 880u 1.32)
 rlogic_a logic_s_a vddd_a 1k
 vpd_a pd_s_a 0 pwl(0 0 400u 0 400.01u {vdd} 500u {vdd} 500.01u 0)
 rpd_a pd_s_a pd_a 1k
@@ -158,11 +159,9 @@ let ok_pd = 1
 meas tran ok_pd find v(bias_ok_a) at=490u
 let rail_pd = 1
 meas tran rail_pd find v(rail_ok_a) at=490u
-let off_pd = 1
-meas tran off_pd find v(logic_off_a) at=490u
 let vbg_pd = 1
 meas tran vbg_pd find v(vbg_a) at=490u
-if ok_pd > 0.1*rail or rail_pd > 0.1*rail or off_pd > 0.1*rail or vbg_pd > 0.1
+if ok_pd > 0.1*rail or rail_pd > 0.1*rail or vbg_pd > 0.1
   let failed = failed + 1
 end
 
@@ -200,19 +199,37 @@ if rail_wake < 0 or vref_wake_fine < 0
   let failed = failed + 1
 end
 
-* logic_off high with the logic supply gone, low again above its threshold
+* logic_off low with the logic supply present, high within 50 us of its loss, in power-down
+* and in operation, and low again once the supply is back
 let off_a = v(logic_off_a) - v(vdd_a)/2
-let off_absent = -1
-meas tran off_absent find off_a at=650u
-let off_back = 1
-meas tran off_back find off_a at=890u
+let off_on = 1
+meas tran off_on max off_a from=20u to=420u
+let off_on_late = 1
+meas tran off_on_late max off_a from=560u to=600u
+let off_rise_pd = -1
+meas tran off_rise_pd when off_a=0 rise=1 from=420u to=490u
+let off_rise = -1
+meas tran off_rise when off_a=0 rise=1 from=600u to=880u
+let off_fall_pd = -1
+meas tran off_fall_pd when off_a=0 fall=last from=421u to=599u
 let off_fall = -1
 meas tran off_fall when off_a=0 fall=last from=601u to=890u
+let off_back = 1
+meas tran off_back find off_a at=890u
 let logic_off_v = -1
 if off_fall > 0
   meas tran logic_off_v find v(vddd_a) at=$&off_fall
 end
-if off_absent < 0 or off_back > 0 or logic_off_v < 0
+if off_on > 0 or off_on_late > 0 or off_back > 0 or off_rise_pd < 0 or off_rise < 0
+  let failed = failed + 1
+end
+if off_fall_pd < 451u or logic_off_v < 0
+  let failed = failed + 1
+end
+let t_logic_off_pd_us = (off_rise_pd - 420u)*1e6
+let t_logic_off_us = (off_rise - 600u)*1e6
+let t_logic_on_pd_us = (off_fall_pd - 451u)*1e6
+if t_logic_off_pd_us > 50 or t_logic_off_us > 50
   let failed = failed + 1
 end
 
@@ -243,6 +260,9 @@ set keep_t_vref_fine_wake_us = "$&t_vref_fine_wake_us"
 set keep_vref_follow_wake_mv = "$&vref_follow_wake_mv"
 set keep_rail_wake_glitch = "$&rail_wake_glitch"
 set keep_logic_off_v = "$&logic_off_v"
+set keep_t_logic_on_pd_us = "$&t_logic_on_pd_us"
+set keep_t_logic_off_us = "$&t_logic_off_us"
+set keep_t_logic_off_pd_us = "$&t_logic_off_pd_us"
 
 * copy b on its own, copy a held at zero
 * steps of 1 us at most, as the rail_ok snap at 1.65 V otherwise stalls the solver in the npn core
@@ -311,6 +331,9 @@ if failed = 0
   echo "vref_follow_wake_mv = $keep_vref_follow_wake_mv"
   echo "rail_wake_glitch = $keep_rail_wake_glitch"
   echo "logic_off_v = $keep_logic_off_v"
+  echo "t_logic_on_pd_us = $keep_t_logic_on_pd_us"
+  echo "t_logic_off_us = $keep_t_logic_off_us"
+  echo "t_logic_off_pd_us = $keep_t_logic_off_pd_us"
   echo "t_bias_10ms_us = $&t_bias_10ms_us"
   echo "t_rail_10ms_us = $&t_rail_10ms_us"
   echo "t_vbg_10ms_us = $&t_vbg_10ms_us"

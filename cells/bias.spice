@@ -129,16 +129,18 @@ xrbn railb rail_ok vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68
 xrbp railb rail_ok vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * logic supply detector, logic_off high while vddd is absent
-* a 25 nA copy of i0 against an nmos on vddd, so it costs nothing in power-down
-* the long pull-down needs about 0.67 V on vddd to sink 25 nA, which holds the trip point
-* between 0.55 V and 0.76 V over the corners
-xlsrc lsrc vbp vdd vdd sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlsrcc lsense vbpc lsrc vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlpull lsense vddd vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlclr lsense pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Bias-free, so that it also clears the up-shifters when vddd is lost in power-down. The pull-up
+* is one 3.2 mm pmos gate with its gate at vss, drawn as a serpentine, about 10 nA at fast_hot
+* and 3.6 V. A stack of 16 shorter devices did the same in dc, but its floating inner nodes
+* drifted to -9.5 V in transient and stopped the run. Against it, the long nmos on vddd trips
+* above the lowest vddd that still flips an up-shifter and below 0.95 V at every rail.
+* The first inverter switches below 1 V, so a lsense that lags a rising rail step stays above it.
+xlpu lsense vss vdd vdd sg13_hv_pmos w=0.3u l=3200u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlpull lsense vddd vss vss sg13_hv_nmos w=0.3u l=60u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* swamps the rail's kick through the first inverter's gate
 xlhold lsense vss cap_cmim w=5u l=5u
-xlin1 lsense_n lsense vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlip1 lsense_n lsense vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlin1 lsense_n lsense vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlip1 lsense_n lsense vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xlin2 logic_off lsense_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlip2 logic_off lsense_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
