@@ -75,7 +75,7 @@ foreach pair g_s1,xbank.n_a g_s1,xbank.n_b g_s2,xbank.n_e g_s2,bot g_s3,xbank.n_
   let across = abs(v({$pair}))
   let peak = -1e9
   meas tran peak max across
-  let failed = failed + (peak eq -1e9)
+  let failed = failed + (peak lt 0)
   if peak gt stress
     let stress = peak
   end

@@ -9,11 +9,12 @@ freeze the bank.
 
 ## Fix
 
-The bias block contains a logic-supply detector: a 25 nA copy of the bias current against an
-NMOS whose gate is VDDD. While VDDD is below about 0.5 V and the bias runs, LOGIC_OFF rises and
-clears every up-shifter through an NMOS on its inverting node, so all of them output low. With
-the DAC's inverted MSB, cleared trims give mid-scale codes. In power-down the bias is off and
-the detector draws nothing; PD itself needs VDDD, so the two never meet.
+The bias block contains a logic-supply detector. While VDDD is below its trip point (0.54 V
+to 0.94 V over the corners and rails), LOGIC_OFF rises and clears every up-shifter through an
+NMOS on its inverting node, so all of them output low. With the DAC's inverted MSB, cleared
+trims give mid-scale codes. The detector needs no bias current, so it also works in
+power-down. A VDDD lost during a power-down therefore clears PD in the rail domain and the
+monitor wakes on untrimmed decisions (see the note on the logic-supply detector).
 
 The first sizing of the up-shifter (pull-downs 2 um wide against 0.5/1 um loads) did not flip
 at VDDD = 1.08 V. The pull-downs are now 4 um wide and the loads 0.3/3 um; at the typical
