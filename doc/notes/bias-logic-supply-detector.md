@@ -21,8 +21,15 @@ up-shifter still flips. The pull-up current rises with the rail, so the trip poi
 
 The trip points are from a dc sweep of VDDD downward on the bias cell in power-down, and the
 up-shifter limits from a scratch run of one lvlup whose input toggles every 5 us while VDDD
-falls by 1 mV/us. With VDDD at 1.295 V and the bias in power-down, the cell draws 1.6 nA, 5.8 nA
-and 11.9 nA at tt and 10.6 nA at fast_hot and 3.6 V, nearly all of it the detector.
+falls by 1 mV/us. With VDDD at 1.295 V and the bias in power-down, the cell draws 1.6 nA,
+5.8 nA and 11.9 nA at tt and rails of 1.7 V, 2.6 V and 3.6 V, and 10.6 nA at fast_hot and
+3.6 V, nearly all of it the detector. At slow_cold and 1.7 V the trip point is only 15 mV
+above the lowest VDDD that flips an up-shifter, so a VDDD that stalls in that band would leave
+the up-shifters neither driven nor cleared.
+
+The pull-up's channel charge sits on the sense node, so LOGIC_OFF falls late on a slow VDDD
+ramp. On a ramp of 5 mV/us it falls at 0.96 V to 1.03 V, but on a VDDD that steps back to its
+corner value it falls within 2.1 us.
 
 ## Failure
 
@@ -41,9 +48,15 @@ device does not have those inner nodes.
 ## Runs
 
 `signoff sim signoff/illas.toml startup --corner C` (copy a: VDDD lost at 420 us in power-down
-and at 600 us in operation):
+and back at 451 us, then lost at 600 us in operation and ramped back from 620 us to 1.32 V at
+880 us). The bench fails when LOGIC_OFF takes more than 50 us to rise.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| t_logic_off_pd_us | 9.88 | 29.8 | 5.59 |
-| t_logic_off_us | 10.2 | 32.1 | 5.59 |
+| t_logic_off_pd_us, loss in power-down | 9.88 | 29.80 | 5.59 |
+| t_logic_off_us, loss in operation | 9.88 | 29.79 | 5.59 |
+| t_logic_on_pd_us, VDDD back in power-down | 1.66 | 0.22 | 2.04 |
+| logic_off_v, VDDD on the slow ramp | 1.021 | 0.955 | 1.026 |
+| CPU | 137 s | 230 s | 158 s |
+
+bias_ok and ref_ok were 1 in every run.
