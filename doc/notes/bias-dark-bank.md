@@ -5,7 +5,7 @@
 system_dark starts the whole monitor on the scaled bank with every cell at 1.8 V, the rail
 capacitor empty, no harvester current and VDDD absent, because the host's own supply comes from
 the same rail. It runs for 300 us. Before the monitor has a supply, the rail capacitor charges
-from the bottom cell through the switches' body diodes and the mid-rail PMOS channels.
+from the bottom cell through P2T and P3T.
 
 The deck prints the number of switches whose gate drive passed half the rail while the rail was
 above 0.5 V (the judgement of the system runs, PMOS drive taken from the rail), the largest
