@@ -36,9 +36,10 @@ Typical corner, `reltol=1e-4 method=gear` from the corner header, on a shared ma
 |---|---|---|---|---|---|---|
 | scratch run of the deck, mk.sh header | 1 us | 15,194 accepted | 856 s | 13.36 | 24.32 | 0 |
 | scratch run of the deck, mk.sh header | 200 ns | 15,356 accepted | 744 s | 13.36 | 24.14 | 0 |
+| `signoff sim signoff/illas.toml system_wake_novddd --corner tt` | 1 us | 15,194 accepted | 839 s | 13.36 | 24.32 | 0 |
 | `signoff sim signoff/illas.toml system_wake_novddd --corner tt` | 200 ns | 15,356 accepted | 866 s | 13.36 | 24.14 | 0 |
 
 READY rose at 79.0 us and the rail stayed between 1.701 V and 2.547 V in the 200 ns runs. The
-deck as committed has the 1 us limit of the first row. Most
+deck as committed has the 1 us limit. Most
 of the time points come in the calibration, at the clock edges, so the run is well over its
 3-minute target.
