@@ -23,7 +23,9 @@ The trip points are from a dc sweep of VDDD downward on the bias cell in power-d
 up-shifter limits from a scratch run of one lvlup whose input toggles every 5 us while VDDD
 falls by 1 mV/us. With VDDD at 1.295 V and the bias in power-down, the cell draws 1.6 nA,
 5.8 nA and 11.9 nA at tt and rails of 1.7 V, 2.6 V and 3.6 V, and 10.6 nA at fast_hot and
-3.6 V, nearly all of it the detector. At slow_cold and 1.7 V the trip point is only 15 mV
+3.6 V, nearly all of it the detector. `signoff sim signoff/illas.toml supply_current --corner
+fast_hot` gave i_pd_na = 23.9 nA against 13.8 nA before, and i_active_ua = 12.75 uA (1,264 s
+of CPU). At slow_cold and 1.7 V the trip point is only 15 mV
 above the lowest VDDD that flips an up-shifter, so a VDDD that stalls in that band would leave
 the up-shifters neither driven nor cleared.
 
