@@ -21,5 +21,10 @@ xdut vdd 0 vddd bot pd short_d fast_d hold_d tl5_d tl4_d tl3_d tl2_d tl1_d tl0_d
 + th5_d th4_d th3_d th2_d th1_d th0_d a_d b_d analog_ok_d
 + g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b illas_analog
 
+* a charge tolerance below the charge of the small logic nodes keeps the step short at every
+* edge, because the kit's MOS models have no Newton limiting and a failed step inherits its
+* iterate; xtrtol gives the analog part the default truncation tolerance that the bridges cut to 1
+.option chgtol=1e-16 xtrtol=7
+
 .include benches/logic.inc
 .model cal_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"]
