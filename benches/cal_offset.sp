@@ -144,6 +144,7 @@ save vdd vddd ready a b clk pd_a settled fast ref_fast tapl taph vref bias_ok ra
 + tl5 tl4 tl3 tl2 tl1 tl0 th5 th4 th3 th2 th1 th0
 + tl5_d tl4_d tl3_d tl2_d tl1_d tl0_d th5_d th4_d th3_d th2_d th1_d th0_d
 tran 100n $&t_stop 0 1u
+rusage all
 let misses = 0
 let complete = time[length(time)-1] gt t_stop - 0.1u
 let half = 0.5*vddd_level

@@ -145,6 +145,7 @@ cwire out 0 30f
 save out vdd vref inp vsupply#branch
 let t_stop = t_start + 12*segment
 tran 100n $&t_stop 0 1u
+rusage all
 let complete = time[length(time)-1] gt t_stop - 0.1u
 let misses = 0
 

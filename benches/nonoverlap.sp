@@ -71,6 +71,7 @@ cw_analog_ok analog_ok 0 30f
 save xbank.n_a xbank.n_b xbank.n_c xbank.n_d xbank.n_e bot bank_top
 save vdd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b sl sh pd pd_a analog_ok ref_fast xdrv.run
 tran 40n 182u
+rusage all
 
 let failed = 0
 let last = length(time) - 1

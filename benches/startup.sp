@@ -103,6 +103,7 @@ save vdd_b vbg_b vref_b bias_ok_b rail_ok_b i(vi0_b)
 * the wake and the fast ramp need steps of 0.2 us at most, or the npn core stalls the solver
 alter @vrail_b[pwl] = [ 0 0 10m 0 ]
 tran 0.01u 900u 0 0.2u
+rusage all
 let failed = 0
 let bias_ok = 1
 let ref_ok = 1

@@ -22,6 +22,7 @@ vpd pd_s 0 0
 .control
 save vdd ready vddd xdut.a xdut.b
 tran 100n 770u 0 1u
+rusage all
 
 * the run must reach its end and the logic must have raised READY, or no figure is printed
 let complete = time[length(time)-1] gt 769.9u

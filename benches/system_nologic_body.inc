@@ -50,5 +50,6 @@ set wr_singlescale
 set wr_vecnames
 save vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
 tran 1u $&t_stop 0 200n uic
+rusage all
 wrdata system.dat vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
 .endc

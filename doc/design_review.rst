@@ -38,8 +38,8 @@ Findings of the plan review
        window to 1.6 V to 3.2 V.
      - serious
      - VREF is set near 0.40 V by a divider ratio taken from the simulated VBG.
-     - ``ref_drift`` prints ``vbg_v`` and ``vref_v``. ``system`` checks each move against its
-       cell-voltage threshold.
+     - ``ref_drift`` prints ``vbg_v`` and ``vref_v``. ``system_novddd`` and ``system_vc18`` check
+       each move against its cell-voltage threshold. ``system`` has not completed a run.
    * - R3
      - After each move the comparator that tripped sees the 1.75 V rail step only 8 mV beyond
        its new threshold, and a flip reverses the move.
@@ -102,9 +102,8 @@ Findings of the plan review
      - 20 samples at three corners with transistor-level logic would take about 72 minutes on
        8 cores.
      - serious
-     - The mismatch bench runs the logic's RTL through d_cosim. The benches whose subject is the
-       calibration sequence keep the transistor-level gates, and ``supply_step`` and
-       ``supply_current`` use d_cosim as well. The logic's cycle counts were cut to 51 clocks.
+     - Every bench runs the logic's mapped gate netlist in Icarus through d_cosim (see F9), and
+       the logic's cycle counts were cut to 51 clocks.
      - The run time of every bench is recorded in the README.
    * - R12
      - The dead time at fast_hot on a discharge move and at slow_cold on a charge move lies near
@@ -121,9 +120,9 @@ Findings of the plan review
        AS, as first planned, formed AS at a 1.0 V rail from 1.8 V cells before any decision. The
        harvester must now carry the rail to RAIL_OK on the rail capacitor, so a bank with no
        charging current does not start the monitor.
-     - ``system`` starts from rest with the monitor unpowered. ``nonoverlap`` checks that every
-       switch stays off from a 1 V rail to the first decision and that AS holds after it
-       (``poweron_as``).
+     - ``system_novddd`` starts from rest with the monitor unpowered (``system`` has not completed
+       a run). ``nonoverlap`` checks that every switch stays off from a 1 V rail to the first
+       decision and that AS holds after it (own row ``poweron_off``).
 
 Cases of the second reading
 ---------------------------
