@@ -59,8 +59,9 @@ Findings of the plan review
        rail and keep wrong codes.
      - serious
      - RAIL_OK and BIAS_OK form ANALOG_OK, which the logic waits for.
-     - ``cold_hold`` holds the rail at 1.5 V for 1 ms: own rows ``slow_ramp_wait`` (READY stays
-       low) and ``slow_ramp_codes`` (codes equal to a plain ramp).
+     - ``cold_hold`` holds the rail at 1.5 V for 1 ms, then compares the codes with a second
+       search after a host reset (own rows ``slow_ramp_wait`` and ``slow_ramp_codes``). It has
+       not completed a run: it stops at 22.1 us at tt (pending).
    * - R6
      - A start into a charged bank, or A low with B high, forced AS until READY, so the rail
        could reach 7.2 V. HOLD froze the bank for good without CLK or VDDD.
@@ -69,8 +70,10 @@ Findings of the plan review
        decision, which it takes from the untrimmed comparators once BIAS_OK, RAIL_OK, VREF_OK
        and its settle timer hold. The up-shifters give HOLD, SHORT and PD low when VDDD is
        absent.
-     - ``system_vc1``, ``system_vc18`` and ``system_novddd`` (own rows), ``nonoverlap``
-       (``illegal_moves``).
+     - ``nonoverlap`` (own row ``illegal_decision``). ``system_vc18`` and ``system_novddd`` ran
+       to their ends with 0 errors before the bench bank and the driver changed; since then
+       ``system_novddd`` stops in its last move and ``system_vc18`` has not run. ``system_vc1``
+       has not completed a run (pending).
    * - R7
      - PD during the search, or RST_N during PD, then a wake: READY rose after 24 clocks with a
        half-searched code.
@@ -96,8 +99,9 @@ Findings of the plan review
      - The DAC gate lines slew from a 0.25 uA reference in about 60 us, longer than the wake.
      - serious
      - The DAC reference current rises tenfold while FAST is set.
-     - ``wake`` and ``cold_start`` at every corner. The 10 ms power-down case with a forced
-       offset belongs to the corner work (pending).
+     - ``wake`` and ``cold_start`` at every corner, neither of which has completed a run since the
+       logic moved to Icarus (pending). The 10 ms power-down case with a forced offset belongs
+       to the corner work.
    * - R11
      - 20 samples at three corners with transistor-level logic would take about 72 minutes on
        8 cores.
@@ -193,13 +197,16 @@ Findings of the first-circuit review
        PD latched in the rail domain and the bank frozen.
      - fatal
      - A logic-supply detector that needs no bias.
-     - @F2@
+     - ``system_wake_novddd`` at tt: PD falls in the rail domain 13.4 us after VDDD is lost and
+       the run has 0 errors. ``startup`` (own row ``logic_supply_loss``) at every corner.
    * - F3
      - The trim span reached +47.1 mV at tt and +45.9 mV at slow_cold, and the raw offset was
        computed from the design step.
      - serious
      - A larger DAC step, and the raw offset from the step measured in each sample.
-     - @F3@
+     - ``comparator`` (own rows ``trim_span_pos`` and ``trim_span_neg``) at tt and fast_hot;
+       slow_cold only as a scratch run with a weaker mirror. ``cal_offset`` prints the raw
+       offset from the step measured in each sample (tt and fast_hot without mismatch).
    * - F4
      - At code 8 with 5 mV of overdrive the falling rail step gave a 0.5 us false output, as the
        bias lines dipped while the DAC current held.
@@ -210,20 +217,22 @@ Findings of the first-circuit review
      - The calibration bench took 8.1 min a sample and could not give its rows in CI.
      - serious
      - A calibration bench without the driver, bank or gate loads.
-     - @F5@
+     - ``cal_offset`` at tt and fast_hot, about 200 s a run. slow_cold has not completed and some
+       tt samples stop, so offset_cal stays in pending.
    * - F6
      - nonoverlap printed four flags with no row, and supply_current gave currents without
        checking READY or the end of the run.
      - serious
      - Own rows for the four flags. supply_current prints no figure unless READY rose and held
        and the run completed.
-     - @F6@
+     - The four rows of ``nonoverlap`` (scratch runs at tt 1.7 V and fast_hot 3.6 V).
+       ``supply_current`` at fast_hot.
    * - F7
      - With no switch closed before the first decision, a charged bank with the harvester dark
        never starts the monitor.
      - serious
      - Accepted. A start needs harvester current, and the documents say so.
-     - @F7@
+     - ``system_dark`` at tt (own rows ``dark_bank_switches`` and ``dark_bank_stress``).
    * - F8
      - The review table named runs that never completed as covers.
      - serious
@@ -234,19 +243,22 @@ Findings of the first-circuit review
        Newton at clock edges.
      - serious
      - The mapped gate netlist in Icarus through d_cosim in every bench.
-     - @F9@
+     - Every bench uses benches/logic.inc. ``function_typ`` still has no figure, because the
+       system run stops on the analog circuit (pending).
    * - F10
      - The scaled bank's rail capacitor shares charge at every move, which leaves the bottom cell
        55 mV to 141 mV from the threshold that it crossed, so the system run never shows the
        margin right after a move.
      - serious
      - Stated beside the system bench. The post-move margin is judged by supply_step at 5 mV.
-     - @F10@
+     - ``supply_step`` at 5 mV (own row ``step_immunity_5mv``) at tt.
    * - F11
      - Each driver move cost about 1,800 time points, and looser tolerances stopped the runs.
      - serious for CI time
      - Moves that converge at the default truncation tolerance, and fewer devices.
-     - @F11@
+     - Not met. The timers and delays lost their snaps, but a move still costs about 1,700
+       points and the whole-monitor decks still need ``chgtol=1e-16`` (note on the driver's
+       convergence, README run times).
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -287,4 +299,4 @@ Findings of the review of the changed plan
      - serious
      - Calibration bench without the driver, bank or pump, and every bench timed at tt and
        slow_cold.
-     - @A5@
+     - The README's run-time table. CI does not fit 30 minutes yet.

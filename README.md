@@ -10,7 +10,12 @@ a 6-bit successive-approximation search on a current trim DAC.
 
 All analog blocks are hand-written SPICE on the kit's sg13_hv MOS, npn13G2, rhigh, rppd and
 cap_cmim. The calibration logic is SystemVerilog, mapped by Yosys to sg13g2_stdcell on the
-host's 1.2 V supply (VDDD).
+host's 1.2 V supply (VDDD). In every bench the mapped gate netlist runs with the kit's Verilog
+cell models in Icarus through d_cosim, behind the real level shifters (benches/logic.inc).
+
+The monitor starts only on harvester current. No switch closes before the first decision, so
+the harvester must carry the rail on the host's rail capacitor up to RAIL_OK, and a charged bank
+with the harvester dark leaves the monitor off with every switch open (system_dark).
 
 ## Block diagram
 
@@ -28,61 +33,66 @@ host's 1.2 V supply (VDDD).
 
 | Cell | File | Function |
 |---|---|---|
-| bias | cells/bias.spice | cascoded beta multiplier with start-up, power-down, BIAS_OK, RAIL_OK and the VDDD detector LOGIC_OFF |
+| bias | cells/bias.spice | cascoded beta multiplier with start-up, power-down, BIAS_OK, RAIL_OK, and LOGIC_OFF from a logic-supply detector that needs no bias |
 | bandgap | cells/bandgap.spice | Brokaw core 1:8 with a two-stage op-amp, VREF divider and rhigh/cmim filter with a fast-settle switch |
 | sense | cells/sense.spice | rhigh divider from BOT with state-selected hysteresis taps, cut in power-down |
-| comparator | cells/comparator.spice | three-stage comparator with 6-bit current trim DAC, half-LSB cell and input shorts (two instances) |
+| comparator | cells/comparator.spice | three-stage comparator with 6-bit current trim DAC (one ng device a bit), half-LSB cell and input shorts (two instances) |
 | lvlup, lvldn | cells/lvlup.spice, cells/lvldn.spice | level shifters between VDDD and the rail, up-shifters cleared while VDDD is absent |
 | driver | cells/driver.spice | state latch, decode, timers, non-overlap delays and nine gate drivers |
-| illas | cells/illas.spice, cells/illas_analog.spice | top level, not a listed cell |
+| illas_analog | cells/illas_analog.spice | rail-domain top level with its level shifters, not a listed cell; the logic connects at its *_d ports |
 | cal_fsm | rtl/cal_fsm.sv | sequencer and SAR search of both DACs |
 
 ## Results
 
-The figures below are at the typical corner unless a corner is named. Each names the run
-that made it. Rows not yet met, and rows whose bench has not completed a run, stand in
-signoff/pending, where the reason for each is given.
+Every figure below is from the schematic; no block is drawn yet. Each names the run that made
+it, and figures at the typical corner name no corner. Rows not yet met, and rows whose bench
+has not completed a run, stand in signoff/pending with the reason for each.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typ (system.errors) | 0 | no figure: with the transistor-level logic the 4.3 ms run is well over its 25-minute budget, judged from cold_start's 27 minutes for one calibration (pending) | scratch runs of benches/system.sp at tt, stopped early |
-| function_precharged_1v8 (own) | 0 | 0 errors: SP, AP, SP, AS, rail 1.702 V to 3.591 V | `signoff sim signoff/illas.toml system_vc18 --corner tt` |
-| function_no_logic_supply (own) | 0 | 0 errors: AS, SP, AP, SP, AS, rail 1.702 V to 3.597 V | `signoff sim ... system_novddd --corner tt` |
-| no_logic_supply_wake (own) | 0 | no figure: stop at 59.5 us (pending) | `signoff sim ... system_wake_novddd --corner tt` |
-| offset_cal, offset_raw (cal_offset) | 2.5 mV, 48 mV | 0.550 mV, 0.262 mV without mismatch (codes 31, 31); the mismatch samples are in the calibrated-offset bench note | `signoff sim signoff/illas.toml cal_offset --corner tt --samples 0`; in CI the bench has a 1-minute budget and gives no figure (pending) |
-| nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 450.3 ns, 457.4 ns at 1.7 V and 445.4 ns, 449.3 ns at 3.6 V (tt); 535.7 ns, 543.9 ns (slow_cold) and 380.8 ns, 387.3 ns (fast_hot) at 1.7 V; no figure at 3.6 V at slow_cold and fast_hot (pending) | `signoff sim ... nonoverlap --corner C` |
-| illegal_moves, pd_moves_lost (own figures, not yet rows) | 0 | 0, 0 in every nonoverlap run that completed | same runs |
-| ref_drift (tc_ppm) | 60 ppm/C | 3.91 at 1.7 V and 4.49 at 3.6 V (tt); 2.59 to 3.26 (slow_cold); 0.91 to 1.13 (fast_hot) | `signoff sim ... ref_drift --corner C` |
-| VBG, VREF (ref_drift) | none | 1.0221 V, 0.40087 V | tt, 1.7 V, same run |
-| ref_stability (pm_deg) | 45 deg | 70.5 (tt), 67.7 (slow_cold), 70.8 (fast_hot) | `signoff sim ... ref_loop --corner C` |
-| ref_psrr (psrr_10k_db) | 40 dB, stretch | 74.0 (tt), 73.9 (slow_cold), 70.5 (fast_hot) | `signoff sim ... ref_psrr --corner C` |
-| bias_startup, ref_startup | 1 | 1, 1 at every corner | `signoff sim ... startup --corner C` |
-| active_current (i_active_ua) | 20 uA | 9.00 uA at tt and 3.6 V, worst of inputs below, between and above their trip points (12.8 uA at fast_hot) | `signoff sim ... supply_current --corner tt` and `--corner fast_hot` |
-| pd_current (i_pd_na) | 50 nA, stretch | 13.8 nA at fast_hot (0.26 nA at tt) | same runs |
-| step_immunity, step_immunity_5mv | 0 | 0 and 0 at tt (READY at 68 us) and at fast_hot; no figure at slow_cold, where the run outlasts its 20-minute budget (pending) | `signoff sim ... supply_step --corner C` |
-| cold_start (t_ready_us), cold_start_outputs (st_wrong) | 200 us, 0 | 68.0 us, 0, in 27 minutes of CPU against the bench's 10 (pending) | the deck written by `signoff sim ... cold_start --corner tt`, run to its end outside signoff |
-| wake, slow_ramp_wait, slow_ramp_codes and their own rows | see signoff/illas.toml | no figure: the transistor-level logic runs past the benches' budgets | pending |
+| function_typ (system.errors) | 0 | no figure: the run stops with "timestep too small" at 68.8 us with the signoff options alone, at 87 us with chgtol=1e-16 and a 200 ns step limit, and at 297.7 us in the first move with 100 ns breakpoints through the start (pending) | scratch runs of benches/system.sp at tt |
+| function_no_logic_supply (own) | 0 | no figure: stop at 3.978 ms in the last move (pending) | `signoff sim signoff/illas.toml system_novddd --corner tt` |
+| no_logic_supply_wake, no_logic_supply_wake_time (own) | 0, 100 us | 0 errors; PD low in the rail domain 13.36 us and ANALOG_OK high 24.32 us after VDDD is lost in power-down | `signoff sim ... system_wake_novddd --corner tt` |
+| logic_supply_loss (own) | 50 us | 9.88 us (tt), 29.80 us (slow_cold), 5.59 us (fast_hot) from VDDD lost in power-down to LOGIC_OFF | `signoff sim ... startup --corner C` |
+| dark_bank_switches, dark_bank_stress (own) | 0, 3.6 V | 0 switches closed, 1.787 V; rail 1.13 V to 1.30 V, so the monitor stays off | `signoff sim ... system_dark --corner tt` |
+| offset_cal, offset_raw (cal_offset) | 2.5 mV, 48 mV | 0.572 mV, 0.261 mV without mismatch (codes 31, 31, steps 1.638 mV and 1.640 mV, READY at 80.5 us); 0.502 mV, 0.387 mV at fast_hot; worst 0.958 mV and 4.99 mV over the 4 of 12 tt samples that gave a figure (pending) | `signoff sim ... cal_offset --corner tt --samples 0`, the same at fast_hot, and 12 of 20 samples at tt |
+| trim_span_pos, trim_span_neg (own) | 48 mV | 51.75 mV, 53.57 mV (step 1.672 mV, DNL 0.107 LSB); 53.38 mV, 55.17 mV at fast_hot; 48.85 mV, 50.34 mV at slow_cold with a 4 % weaker DAC mirror than the committed one | `signoff sim ... comparator --corner C` (slow_cold: a scratch run) |
+| step_immunity, step_immunity_5mv | 0 | 0 and 0 (READY before the first step) | `signoff sim ... supply_step --corner tt` |
+| nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 476.2 ns, 482.4 ns at 1.7 V; 388.6 ns, 393.1 ns at fast_hot and 3.6 V | scratch runs of benches/nonoverlap.sp |
+| poweron_off, blanking, illegal_decision, pd_in_move (own) | 1, 1, 0, 0 | 1, 1, 0, 0 in both runs above | same runs |
+| active_current, pd_current | 20 uA, 50 nA (stretch) | 12.75 uA and 23.9 nA at fast_hot and 3.6 V | `signoff sim ... supply_current --corner fast_hot` |
+| cold_start, wake, slow_ramp_wait, slow_ramp_codes and their own rows | see signoff/illas.toml | no figure: cold_start and wake had not finished after 10 minutes, and cold_hold stops at 22.1 us (pending) | `signoff sim ... BENCH --corner tt` |
 
-The comparator's own bench (benches/comparator.sp, not yet a row) gave at tt and 2.6 V a trim
-step of 1.515 mV, a DNL of 0.043 LSB, a span of -48.4 mV to +47.1 mV, a half-LSB shift of
-0.72 mV and 1.91 uA for one comparator (scratch run of that bench).
+The figures of the reference rows (ref_drift, ref_stability, ref_psrr, bias_startup,
+ref_startup) and of the other corners come from the CI run named under Sign-off.
+
+The system decks' 100 nF rail capacitor is 40 % of the scaled bank's series stack, so each
+move shares charge and leaves the bottom cell 55 mV to 141 mV from the threshold that it
+crossed. The margin right after a move is therefore shown by supply_step at 5 mV of overdrive,
+not by the system run.
 
 ## Use
 
 On a fresh machine with the kit in `$PDK_ROOT` (default /opt/pdk):
 
     make typ     # the whole monitor at 27 C and 2.6 V, through AS, SP, AP, SP and AS
-    make test    # unit tests, then signoff run on signoff/illas.toml
+    make test    # unit tests, then signoff run on each configuration in signoff/
 
-`make typ` builds the logic netlist and runs the `system` bench at the typical corner.
-`make test` builds everything from source and runs `signoff run` whole on each configuration
-in signoff/. The targets `corners`, `mc`, `core`, `model`, `bank`, `cal` and `datasheet` are
-not built yet. They stop with a message, and their parts stand in signoff/pending.
+`make logic` maps rtl/cal_fsm.sv to sg13g2_stdcell with Yosys and compiles the netlist with the
+kit's cell models for d_cosim. `make typ` runs the `system` bench at the typical corner; it does
+not reach its end yet (see function_typ above). `make test` builds everything from source and
+runs `signoff run` whole on signoff/illas.toml and signoff/comparator.toml. The targets
+`corners`, `mc`, `core`, `model`, `bank`, `cal` and `datasheet` are not built yet. They stop
+with a message, and their parts stand in signoff/pending.
+
+ngspice reads the d_cosim netlist path in lower case, so the project must be checked out in a
+folder whose path has no capitals.
 
 ## Sign-off
 
 The project needs the `signoff` command (`signoff help`), which judges every bench against the
-specification's limits in signoff/illas.limits.toml, a copy of the locked file. Only a run
+specification's limits in the locked copies signoff/illas.limits.toml (the whole monitor) and
+signoff/comparator.limits.toml (the drawn comparator, listed with no layout yet). Only a run
 whose last line is SIGNOFF PASS is signed off. Until then the last line is SIGNOFF OPEN, and
 every item that fails is listed with its reason in signoff/pending, which `make test` prints.
 
@@ -90,26 +100,31 @@ Tools used: Yosys (with read_slang), Icarus Verilog, ngspice 45 with the kit's O
 Python 3 with pytest, and signoff. .ci/run installs make, Python and pytest where missing and
 fails when any of the others is absent.
 
+The options of signoff/illas.toml are `reltol=1e-4 method=gear`. The whole-monitor decks add
+`chgtol=1e-16 xtrtol=7`, and the logic-free system decks, the system deck and nonoverlap a
+step limit of 200 ns or 40 ns; the reason for each stands beside it in the deck. The kit's MOS
+models have no Newton limiting and ngspice retries a failed time point from its last iterate,
+so a long step across a fast event ends a run (note on the driver's convergence).
+
+@CI@
+
 ## Bench run times
 
-One run, single-threaded ngspice, on this machine:
+Single-threaded ngspice, CPU seconds of one run, on a machine shared with other runs where so
+marked; "points" are accepted time points.
 
-| Bench | Time | Note |
-|---|---|---|
-| cold_start | 27 min of CPU to its end (tt) | transistor-level logic, each clock edge split into ten ramps |
-| system, system_vc1, cold_hold, wake | past their budgets | transistor-level logic |
-| system_vc18, system_novddd | 10.8 min, 12.7 min (tt) | logic supply absent |
-| system_wake_novddd | 1.9 min to its stop (tt) | d_cosim logic |
-| cal_offset | 8.1 min (tt) | d_cosim logic; 60 runs in CI would take about 8 hours of CPU, so CI gives it 1 minute a run |
-| supply_step | 12.2 min (tt), 12.3 min (fast_hot), over 20 min (slow_cold) | d_cosim logic |
-| supply_current | 8.4 min (tt), 10.7 min (fast_hot) | d_cosim logic, at 3.6 V |
-| nonoverlap | 10.1 min (tt, both rails at once), 17.4 min (slow_cold) | block bench |
-| startup | 1.1 min | block bench |
-| ref_drift, ref_psrr, ref_loop | under 15 s | block benches |
+| Bench | Run | CPU | Points | Note |
+|---|---|---|---|---|
+| cal_offset | tt, no mismatch | about 200 s | 9,082 | target 90 s a sample; slow_cold did not finish in 8 minutes |
+| comparator | slow_cold | 166 s | 17,233 | one transient over 12 codes |
+| nonoverlap | tt 1.7 V, fast_hot 3.6 V | 691 s, 848 s | 23,280, 28,172 | about 1,700 points a plain move at 27 ms a point |
+| nonoverlap | slow_cold 3.6 V | 1,331 s | 24,572 | 1 us step argument |
+| system_wake_novddd | tt | 839 s | 15,194 | shared machine; the calibration's clock edges take most points |
+| system_dark | tt | 44 s | 632 | |
+| supply_current | fast_hot | 1,264 s | | shared machine |
+| startup | tt, slow_cold, fast_hot | 137 s, 230 s, 158 s | | shared machine |
+| cold_hold | tt | 202 s to its stop | 2,559 | |
+| system | tt | 594 s to its stop at 297.9 us | 13,314 | 100 ns breakpoints to 200 us; the start costs 45 ms a point |
 
-The whole of CI does not finish within 30 minutes on 8 cores. `.ci/run` on a clean clone of
-commit ab83933 took 56 minutes (the spec check 3,339 s) and ended in SIGNOFF OPEN, with
-ref_drift, ref_stability, bias_startup, ref_startup, active_current, step_immunity_5mv,
-function_precharged_1v8 and function_no_logic_supply met, and every other row pending. The transistor-level logic costs
-100 to 200 time points of about 80 ms at every clock edge, and every move of the driver about
-1,700 time points.
+The whole CI does not fit 30 minutes on 8 cores: cal_offset alone is 60 runs of 3 to 8
+minutes.

@@ -1,0 +1,40 @@
+# System run stops
+
+## Failure
+
+With the logic in Icarus, the system deck (rest, calibration, AS SP AP SP AS on the scaled
+bank) still stops with "Timestep too small ... trouble with xdut.xbandgap.xcore.xq1" before its
+first move. The runs below are scratch runs of benches/system.sp at tt, cut at 0.3 ms where
+noted, each single-threaded.
+
+| attempt | options and bench change | stop | CPU to the stop |
+|---|---|---|---|
+| 1 | signoff options, `xtrtol=7`, 1 us step limit | 68.8 us, rail 1.377 V | 42 s |
+| 2 | as 1, `chgtol=1e-16`, 200 ns step limit | 87.1 us, rail 1.739 V | 167 s |
+| 3 | as 1, breakpoints every 100 ns up to 200 us | 297.9 us, rail 3.571 V, first move to SP | 594 s |
+| 3b | as 3 with the driver's timers and delays without snaps | 297.7 us, same move | 547 s |
+
+Single changes to attempt 1 moved or kept the stop: KLU or `gmin=1e-10` passed 68.8 us and
+stopped at 81.7 us, `itl4=100` (also with a 200 ns limit) and `rshunt=1e13` stopped at 68.8 us,
+and `method=trap` at 68.2 us. A weak PD_A inverter passed 68.8 us and stopped at 81.7 us. A
+slower power-on flag with a slew-limited RAIL_OK hysteresis switch stopped at 82.0 us, and 97.2 us
+with a 100 ns step limit added.
+
+## Cause
+
+Each stop falls on an event that moves many nodes at once while the step is long. At 68.8 us
+the driver's rail detector trips, the power-on flag flips within 3 ns and PD_A releases the
+bias, the bandgap and both comparators. Near 1.73 V RAIL_OK trips. At 297.9 us the first
+making edge connects the bank to the rail. The kit's MOS models have no Newton limiting, and
+ngspice retries a failed time point from its last iterate, so one divergent iterate ends the
+run whatever the retry step; the device named is only the last one whose own convergence test
+failed. A deck of the rail-domain monitor alone, on a stiff rail ramp with the logic absent,
+stops at the same two start-up events, and bias and bandgap alone pass the same ramp, so the
+stops need the driver's release of the whole monitor and are not in the logic's bridges.
+
+## State
+
+Not mended. The deck keeps `chgtol=1e-16`, `xtrtol=7` and a 200 ns step limit like the
+logic-free decks, and function_typ stands in signoff/pending with these attempts. The next
+step is to slow the whole release (power-on flag, PD_A and RAIL_OK over about a microsecond)
+and the first making edge into the bank, and to find the event behind the stop at 97.2 us.
