@@ -99,8 +99,8 @@ Findings of the plan review
      - The DAC gate lines slew from a 0.25 uA reference in about 60 us, longer than the wake.
      - serious
      - The DAC reference current rises tenfold while FAST is set.
-     - ``wake`` and ``cold_start`` at every corner, neither of which has completed a run since the
-       logic moved to Icarus (pending). The 10 ms power-down case with a forced offset belongs
+     - ``cold_start`` met at tt and fast_hot and ``wake`` at fast_hot in CI; the other corners
+       did not finish within their budgets (pending). The 10 ms power-down case with a forced offset belongs
        to the corner work.
    * - R11
      - 20 samples at three corners with transistor-level logic would take about 72 minutes on
@@ -197,16 +197,17 @@ Findings of the first-circuit review
        PD latched in the rail domain and the bank frozen.
      - fatal
      - A logic-supply detector that needs no bias.
-     - ``system_wake_novddd`` at tt: PD falls in the rail domain 13.4 us after VDDD is lost and
-       the run has 0 errors. ``startup`` (own row ``logic_supply_loss``) at every corner.
+     - ``startup`` (own row ``logic_supply_loss``) at every corner in CI. ``system_wake_novddd``
+       showed the wake with 0 errors at tt before the driver's timers changed, and now stops at
+       162.8 us (pending).
    * - F3
      - The trim span reached +47.1 mV at tt and +45.9 mV at slow_cold, and the raw offset was
        computed from the design step.
      - serious
      - A larger DAC step, and the raw offset from the step measured in each sample.
-     - ``comparator`` (own rows ``trim_span_pos`` and ``trim_span_neg``) at tt and fast_hot;
-       slow_cold only as a scratch run with a weaker mirror. ``cal_offset`` prints the raw
-       offset from the step measured in each sample (tt and fast_hot without mismatch).
+     - ``comparator`` (own rows ``trim_span_pos`` and ``trim_span_neg``) at tt and fast_hot in CI;
+       it stops at slow_cold (pending). ``cal_offset`` prints the raw offset from the step
+       measured in each sample.
    * - F4
      - At code 8 with 5 mV of overdrive the falling rail step gave a 0.5 us false output, as the
        bias lines dipped while the DAC current held.
@@ -217,16 +218,16 @@ Findings of the first-circuit review
      - The calibration bench took 8.1 min a sample and could not give its rows in CI.
      - serious
      - A calibration bench without the driver, bank or gate loads.
-     - ``cal_offset`` at tt and fast_hot, about 200 s a run. slow_cold has not completed and some
-       tt samples stop, so offset_cal stays in pending.
+     - ``cal_offset`` in CI: 18 of 20 samples at tt and 14 of 20 at fast_hot, worst 1.127 mV,
+       about 225 s a run; no sample at slow_cold finished (pending).
    * - F6
      - nonoverlap printed four flags with no row, and supply_current gave currents without
        checking READY or the end of the run.
      - serious
      - Own rows for the four flags. supply_current prints no figure unless READY rose and held
        and the run completed.
-     - The four rows of ``nonoverlap`` (scratch runs at tt 1.7 V and fast_hot 3.6 V).
-       ``supply_current`` at fast_hot.
+     - The four rows of ``nonoverlap``, met in all six CI runs. ``supply_current`` at tt and
+       fast_hot in CI.
    * - F7
      - With no switch closed before the first decision, a charged bank with the harvester dark
        never starts the monitor.
@@ -251,7 +252,7 @@ Findings of the first-circuit review
        margin right after a move.
      - serious
      - Stated beside the system bench. The post-move margin is judged by supply_step at 5 mV.
-     - ``supply_step`` at 5 mV (own row ``step_immunity_5mv``) at tt.
+     - ``supply_step`` at 5 mV (own row ``step_immunity_5mv``) at tt in CI.
    * - F11
      - Each driver move cost about 1,800 time points, and looser tolerances stopped the runs.
      - serious for CI time

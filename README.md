@@ -44,27 +44,34 @@ with the harvester dark leaves the monitor off with every switch open (system_da
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn yet. Each names the run that made
-it, and figures at the typical corner name no corner. Rows not yet met, and rows whose bench
+Every figure below is from the schematic; no block is drawn yet. "CI run" is `.ci/run` on a
+clean clone of commit 1858693 with an empty HOME (signoff run on both configurations), and
+figures at the typical corner name no corner. Rows not yet met, and rows whose bench
 has not completed a run, stand in signoff/pending with the reason for each.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typ (system.errors) | 0 | no figure: the run stops with "timestep too small" at 68.8 us with the signoff options alone, at 87 us with chgtol=1e-16 and a 200 ns step limit, and at 297.7 us in the first move with 100 ns breakpoints through the start (pending) | scratch runs of benches/system.sp at tt |
-| function_no_logic_supply (own) | 0 | no figure: stop at 3.978 ms in the last move (pending) | `signoff sim signoff/illas.toml system_novddd --corner tt` |
-| no_logic_supply_wake, no_logic_supply_wake_time (own) | 0, 100 us | 0 errors; PD low in the rail domain 13.36 us and ANALOG_OK high 24.32 us after VDDD is lost in power-down | `signoff sim ... system_wake_novddd --corner tt` |
-| logic_supply_loss (own) | 50 us | 9.88 us (tt), 29.80 us (slow_cold), 5.59 us (fast_hot) from VDDD lost in power-down to LOGIC_OFF | `signoff sim ... startup --corner C` |
-| dark_bank_switches, dark_bank_stress (own) | 0, 3.6 V | 0 switches closed, 1.787 V; rail 1.13 V to 1.30 V, so the monitor stays off | `signoff sim ... system_dark --corner tt` |
-| offset_cal, offset_raw (cal_offset) | 2.5 mV, 48 mV | 0.572 mV, 0.261 mV without mismatch (codes 31, 31, steps 1.638 mV and 1.640 mV, READY at 80.5 us); 0.502 mV, 0.387 mV at fast_hot; worst 0.958 mV and 4.99 mV over the 4 of 12 tt samples that gave a figure (pending) | `signoff sim ... cal_offset --corner tt --samples 0`, the same at fast_hot, and 12 of 20 samples at tt |
-| trim_span_pos, trim_span_neg (own) | 48 mV | 51.75 mV, 53.57 mV (step 1.672 mV, DNL 0.107 LSB); 53.38 mV, 55.17 mV at fast_hot; 48.85 mV, 50.34 mV at slow_cold with a 4 % weaker DAC mirror than the committed one | `signoff sim ... comparator --corner C` (slow_cold: a scratch run) |
-| step_immunity, step_immunity_5mv | 0 | 0 and 0 (READY before the first step) | `signoff sim ... supply_step --corner tt` |
-| nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 476.2 ns, 482.4 ns at 1.7 V; 388.6 ns, 393.1 ns at fast_hot and 3.6 V | scratch runs of benches/nonoverlap.sp |
-| poweron_off, blanking, illegal_decision, pd_in_move (own) | 1, 1, 0, 0 | 1, 1, 0, 0 in both runs above | same runs |
-| active_current, pd_current | 20 uA, 50 nA (stretch) | 12.75 uA and 23.9 nA at fast_hot and 3.6 V | `signoff sim ... supply_current --corner fast_hot` |
-| cold_start, wake, slow_ramp_wait, slow_ramp_codes and their own rows | see signoff/illas.toml | no figure: cold_start and wake had not finished after 10 minutes, and cold_hold stops at 22.1 us (pending) | `signoff sim ... BENCH --corner tt` |
-
-The figures of the reference rows (ref_drift, ref_stability, ref_psrr, bias_startup,
-ref_startup) and of the other corners come from the CI run named under Sign-off.
+| function_typ (system.errors) | 0 | no figure: the run stops with "timestep too small" at 3.934 ms, in its last move (pending) | CI run |
+| function_corners | 0 | no figure: stops at 1.763 ms (slow_cold) and 72.5 us (fast_hot) (pending) | CI run |
+| function_precharged_1v0, function_precharged_1v8, function_no_logic_supply (own) | 0 | no figure: stops at 3.744 ms, 36.0 us and 3.978 ms (pending) | CI run |
+| no_logic_supply_wake, no_logic_supply_wake_time (own) | 0, 100 us | no figure: stop at 162.8 us (pending); before the driver's timers changed, 0 errors and PD low in the rail domain 13.4 us after VDDD was lost | CI run; `signoff sim ... system_wake_novddd --corner tt` on the earlier driver |
+| logic_supply_loss (own) | 50 us | 9.88 us (tt), 29.80 us (slow_cold), 5.59 us (fast_hot) | CI run |
+| dark_bank_switches, dark_bank_stress (own) | 0, 3.6 V | 0, 1.786 V; the rail stays near 1.3 V and the monitor off | CI run |
+| offset_cal (cal_offset) | 2.5 mV | worst 1.037 mV over 18 of 20 samples at tt and 1.127 mV over 14 of 20 at fast_hot; no figure at slow_cold, where no sample finished in 8 minutes (pending) | CI run |
+| offset_raw (stretch) | 48 mV | worst 3.47 mV (tt) and 3.63 mV (fast_hot) over the same samples, each from its own measured step | CI run |
+| trim_span_pos, trim_span_neg (own) | 48 mV | 51.76 mV, 53.57 mV (tt); 53.37 mV and more (fast_hot); slow_cold stops at 392.6 us (pending) | CI run |
+| step_immunity, step_immunity_5mv | 0 | 0 at tt and fast_hot, 0 at 5 mV at tt; slow_cold not finished in 20 minutes (pending) | CI run |
+| cold_start, cold_start_outputs | 200 us, 0 | 68.0 us and 0 (tt), 61.0 us and 0 (fast_hot); slow_cold not finished in 15 minutes (pending) | CI run |
+| wake, wake_outputs | 30 us, 0 | 16.0 us and 0 (fast_hot); tt and slow_cold not finished in 15 minutes (pending) | CI run |
+| slow_ramp_wait, slow_ramp_codes (own) | 0 | no figure: stop at 22.1 us with the rail held at 1.5 V (pending) | CI run |
+| nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 388.6 ns (fast_hot, 3.6 V) to 582.5 ns (slow_cold, 1.7 V) over the six runs | CI run |
+| poweron_off, blanking, illegal_decision, pd_in_move (own) | 1, 1, 0, 0 | 1, 1, 0, 0 in all six nonoverlap runs | CI run |
+| ref_drift (tc_ppm) | 60 ppm/C | 4.49 at most (tt, 3.6 V); 0.91 to 3.26 at the other corners | CI run |
+| ref_stability (pm_deg) | 45 deg | 66.6 (slow_cold) to 70.8 | CI run |
+| ref_psrr (stretch) | 40 dB | 70.5 (fast_hot) to 74.0 | CI run |
+| bias_startup, ref_startup | 1 | 1, 1 at every corner | CI run |
+| active_current | 20 uA | 9.43 uA at tt and 3.6 V (12.9 uA at fast_hot) | CI run |
+| pd_current (stretch) | 50 nA | 23.6 nA at fast_hot | CI run |
 
 The system decks' 100 nF rail capacitor is 40 % of the scaled bank's series stack, so each
 move shares charge and leaves the bottom cell 55 mV to 141 mV from the threshold that it
@@ -106,7 +113,10 @@ step limit of 200 ns or 40 ns; the reason for each stands beside it in the deck.
 models have no Newton limiting and ngspice retries a failed time point from its last iterate,
 so a long step across a fast event ends a run (note on the driver's convergence).
 
-@CI@
+That CI run took 88.7 minutes of wall time and 640 minutes of CPU on 8 cores, far over the
+30-minute target, and ended in SIGNOFF FAIL for signoff/illas.toml only because the rows
+no_logic_supply_wake, no_logic_supply_wake_time, trim_span_pos and trim_span_neg were not yet
+in the pending list; they are now. signoff/comparator.toml ended in SIGNOFF OPEN.
 
 ## Bench run times
 
@@ -126,5 +136,9 @@ marked; "points" are accepted time points.
 | cold_hold | tt | 202 s to its stop | 2,559 | |
 | system | tt | 594 s to its stop at 297.9 us | 13,314 | 100 ns breakpoints to 200 us; the start costs 45 ms a point |
 
-The whole CI does not fit 30 minutes on 8 cores: cal_offset alone is 60 runs of 3 to 8
-minutes.
+CPU seconds in the CI run, with eight runs at a time: cal_offset 225 s on average at tt and
+fast_hot (282 s at most), slow_cold past 8 minutes; supply_step 780 s (tt) and 895 s
+(fast_hot); cold_start 455 s (tt) and 413 s (fast_hot); wake 796 s (fast_hot); supply_current
+703 s (tt) and 654 s (fast_hot); nonoverlap 559 s to 1,317 s; system 1,209 s (tt) to its stop;
+comparator 186 s (tt) and 204 s (fast_hot); startup 57 s to 75 s. The whole CI does not fit 30
+minutes on 8 cores, and cal_offset's 60 runs are the largest share.
