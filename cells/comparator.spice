@@ -99,7 +99,7 @@ xr5 ref5 ref6 vss rppd w=0.5u l=428u
 xr6 ref6 ref7 vss rppd w=0.5u l=428u
 xr7 ref7 vss vss rppd w=0.5u l=428u
 * the gate line's mirror is 1.38/10 against the two 1/10 on the string, for a step near 1.64 mV
-* at tt, so the span stays beyond 48 mV on both sides at every corner
+* at tt and a span beyond 48 mV on both sides at tt and fast_hot
 xmq dac_gate ref_gate vclamp vclamp sg13_hv_pmos w=1.38u l=10u as=0.4692p ad=0.4692p ps=3.44u pd=3.44u
 
 * fast-settle path: nine more reference currents into a short diode sized for the same gate
