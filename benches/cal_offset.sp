@@ -1,12 +1,20 @@
 cal_offset: trip points of both comparators after start-up calibration, at rails of 1.75 V and 3.5 V
 .csparam vddd_level={vddd}
 
+* options: xtrtol keeps d_cosim from cutting the truncation tolerance to 1 for the whole
+* circuit, the charge tolerance keeps the small logic and dac-cell nodes in the step control,
+* and the 75 ns step limit in the control section keeps each comparator decision over several
+* steps (note on a comparator decision inside one long step). With these options the run
+* stopped at tt at the first crossing of the 1.75 V ramps with a 1 us limit, and at slow_cold at
+* 363 us with 200 ns and at 241 us with 100 ns.
+.option xtrtol=7 chgtol=1e-16
+
 * schedule
 * the rail leaves the corner's value at t_cal, and READY must have risen by then. each rail
 * then gets four ramps of a tap against vref (L up, L down, H up, H down), the idle tap parked
 * below its window. after the last of them one clock edge moves both codes by 16, and one more
 * set of faster ramps gives the trim step of each comparator.
-.param t_release={10u*1.4/vdd} t_settle=30u n_clock=58
+.param t_release={10u*1.4/vdd} t_settle=50u n_clock=58
 .param t_cal={t_settle + 62u} edge=2u settle=10u
 .param window=4m slope=0.25e3 ramp={2*window/slope}
 .param probe_window=6m probe_slope=0.5e3 probe_ramp={2*probe_window/probe_slope}
@@ -44,8 +52,9 @@ xdn_b b b_d vddd vdd 0 lvldn
 
 * what the driver gives in the monitor
 * pd_a is held until the rail ramp passes 1.4 V, as the driver's power-on flag holds it.
-* SETTLED stands for the driver's settle timer and rises at t_settle, and the control section
-* voids the run unless BIAS_OK, RAIL_OK and VREF_OK were all high for the 10 us before it.
+* SETTLED stands for the driver's settle timer and rises at t_settle, 50 us, as at slow_cold a
+* flag was still low in the 10 us before an earlier 30 us. The control section voids the run
+* unless BIAS_OK, RAIL_OK and VREF_OK were all high for the 10 us before it.
 * ANALOG_OK and REF_FAST then come from the driver's own output gates.
 vpd_plan pd_plan 0 pwl(0 1 {t_release} 1 {t_release + 10n} 0)
 bpd_a pd_a_s 0 v = v(vdd) * v(pd_plan)
@@ -143,7 +152,7 @@ ctap_h taph 0 50f
 save vdd vddd ready a b clk pd_a settled fast ref_fast tapl taph vref bias_ok rail_ok vref_ok analog_ok
 + tl5 tl4 tl3 tl2 tl1 tl0 th5 th4 th3 th2 th1 th0
 + tl5_d tl4_d tl3_d tl2_d tl1_d tl0_d th5_d th4_d th3_d th2_d th1_d th0_d
-tran 100n $&t_stop 0 1u
+tran 100n $&t_stop 0 75n
 rusage all
 let misses = 0
 let complete = time[length(time)-1] gt t_stop - 0.1u

@@ -14,7 +14,7 @@ vpd pd_s 0 0
 
 .control
 save vdd ready vddd tl5_d tl4_d tl3_d tl2_d tl1_d tl0_d th5_d th4_d th3_d th2_d th1_d th0_d
-tran 100n 1.3m 0 2u
+tran 100n 1.3m 0 150n
 rusage all
 let complete = time[length(time)-1] gt 1.2999m
 let half = 0.5*v(vddd)[length(v(vddd))-1]

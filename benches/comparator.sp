@@ -139,12 +139,14 @@ cwire out 0 30f
 
 * the run stopped with timestep too small at a decision (slow_cold, falling edge of code 63)
 * until the charge tolerance was cut to 1e-16 C; trtol=1 is what d_cosim sets in the logic
-* benches, and the 1 Tohm shunt on every node helps the npn13G2 converge
+* benches, and the 1 Tohm shunt on every node helps the npn13G2 converge. The 150 ns step limit
+* keeps each decision over several steps; with 1 us the run stopped at 392.6 us at slow_cold
+* (note on a comparator decision inside one long step)
 .options trtol=1 rshunt=1e12 chgtol=1e-16
 .control
 save out vdd vref inp vsupply#branch
 let t_stop = t_start + 12*segment
-tran 100n $&t_stop 0 1u
+tran 100n $&t_stop 0 150n
 rusage all
 let complete = time[length(time)-1] gt t_stop - 0.1u
 let misses = 0

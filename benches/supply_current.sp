@@ -12,7 +12,7 @@ vpd pd_s 0 pwl(0 0 300u 0 300.01u {vddd})
 
 .control
 save vdd ready vddd vrail#branch vbot#branch
-tran 100n 400u 0 1u
+tran 100n 400u 0 150n
 rusage all
 let complete = time[length(time)-1] gt 399.9u
 let half = 0.5*v(vddd)[length(v(vddd))-1]

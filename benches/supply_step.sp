@@ -19,9 +19,11 @@ vrail rail_s 0 pwl(0 0 10u {vdd} 200u {vdd} 202u 1.75 230u 1.75 232u 3.5 255u 3.
 + 747u 1.75)
 vpd pd_s 0 0
 
+* 75 ns rather than the 150 ns of the other monitor decks: at slow_cold a 150 ns limit stopped
+* at 368.7 us at a comparator decision
 .control
 save vdd ready vddd xdut.a xdut.b
-tran 100n 770u 0 1u
+tran 100n 770u 0 75n
 rusage all
 
 * the run must reach its end and the logic must have raised READY, or no figure is printed

@@ -24,8 +24,10 @@ cvddd vddd 0 100n
 
 cclk clk 0 5f
 
-* the charge tolerance, the 200 ns step limit and xtrtol as in benches/monitor_body.inc and the
-* logic-free system decks; without them the run stops at the rail detector's trip near 1.38 V
+* the charge tolerance and xtrtol as in benches/monitor_body.inc and the logic-free system decks;
+* without them the run stops at the rail detector's trip near 1.38 V
+* the 150 ns step limit keeps a comparator decision over several steps; across one longer step
+* the gain chain sends Newton to NaN (note on a comparator decision inside one long step)
 .option chgtol=1e-16 xtrtol=7
 
 xdut vdd 0 vddd bot pd short_d fast_d hold_d tl5_d tl4_d tl3_d tl2_d tl1_d tl0_d
@@ -38,7 +40,7 @@ xdut vdd 0 vddd bot pd short_d fast_d hold_d tl5_d tl4_d tl3_d tl2_d tl1_d tl0_d
 set wr_singlescale
 set wr_vecnames
 save vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
-tran 1u $&t_stop 0 200n uic
+tran 1u $&t_stop 0 150n uic
 rusage all
 wrdata system.dat vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
 .endc

@@ -3,7 +3,9 @@
 * 100 kohm resistors stand for
 
 * the kit's mos models have no newton limiting, so every driver edge needs a fine charge
-* tolerance and a 200 ns step limit to keep the iterates finite
+* tolerance to keep the iterates finite
+* the 150 ns step limit keeps a comparator decision over several steps; across one longer step
+* the gain chain sends Newton to NaN (note on a comparator decision inside one long step)
 .option chgtol=1e-16
 
 * bank at rest, every cell at vc0, rail capacitor empty
@@ -49,7 +51,7 @@ cok_d analog_ok_d 0 10f
 set wr_singlescale
 set wr_vecnames
 save vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
-tran 1u $&t_stop 0 200n uic
+tran 1u $&t_stop 0 150n uic
 rusage all
 wrdata system.dat vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
 .endc

@@ -9,7 +9,9 @@ system_wake_novddd: whole monitor in all-series at 0.6 V cells, power-down, then
 
 * xtrtol keeps d_cosim from cutting the truncation tolerance to 1 for the whole circuit. Without
 * the fine charge tolerance the run stops at 20.3 us on the bandgap's npn13G2, with a 1 us and
-* with a 200 ns step limit alike, and with it a 200 ns limit saves no time points.
+* with a 200 ns step limit alike. The 150 ns step limit keeps a comparator decision over several
+* steps (note on a comparator decision inside one long step); with a 1 us limit the run stopped
+* at 162.8 us.
 .option xtrtol=7 chgtol=1e-16
 
 * bank at rest, every cell at vc0, rail capacitor empty
@@ -48,7 +50,7 @@ save vdd bot ready vddd pd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
 + xdut.pd xdut.analog_ok xdut.logic_off xdut.short xdut.fast xdut.hold
 + xdut.tl5 xdut.tl4 xdut.tl3 xdut.tl2 xdut.tl1 xdut.tl0
 + xdut.th5 xdut.th4 xdut.th3 xdut.th2 xdut.th1 xdut.th0
-tran 1u $&t_stop 0 1u uic
+tran 1u $&t_stop 0 150n uic
 rusage all
 wrdata system.dat vdd bot ready vddd g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b
 echo AS > system.states

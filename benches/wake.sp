@@ -1,5 +1,5 @@
 wake: power-down released, trim retained, to a valid decision of both comparators
-.param t_reset=5u t_slow=0 t_again=1 n_clock=300
+.param t_reset=5u t_slow=0 t_again=1 n_clock=360
 .include cells/illas_analog.spice
 .include benches/bank.inc
 .include benches/host.inc
@@ -10,11 +10,13 @@ vrail rail_s 0 pwl(0 0 10u {vdd})
 vbot bot_s 0 1.2
 vpd pd_s 0 pwl(0 0 220u 0 220.01u {vddd} 260u {vddd} 260.01u 0)
 
+* the run holds 100 us after the release, so a wake slower than the 30 us limit still gives
+* its figure
 .control
 save vdd ready st0 st1 vddd pd
-tran 100n 300u 0 1u
+tran 100n 360u 0 150n
 rusage all
-let complete = time[length(time)-1] gt 299.9u
+let complete = time[length(time)-1] gt 359.9u
 let half = 0.5*v(vddd)[length(v(vddd))-1]
 
 * calibrated before the power-down, then ready again after its release

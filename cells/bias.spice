@@ -96,7 +96,13 @@ xdivsw top pd vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xrhys top hys vss rhigh w=0.5u l=147u
 xrtop hys tap vss rhigh w=0.5u l=2930u
 xrbot tap vss vss rhigh w=0.5u l=5000u
-xhys top railb hys vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhys top hysg hys vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the hysteresis follows rail_ok through about 1.6 Mohm and 0.6 pF, about 1 us, so the trip
+* itself has no positive feedback inside a time step; with the feedback direct, the loop through
+* railb, the tap, cb, low and rail_ok snapped inside one step after a wake and Newton diverged
+* (note on a comparator decision inside one long step)
+xrhysd railb hysg vss rhigh w=0.5u l=600u
+xchysd hysg vss cap_cmim w=20u l=20u
 
 * rail comparator
 xca ca tap ctail vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -110,11 +116,17 @@ xcslow cb vss cap_cmim w=5u l=5u
 xclow low cb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcsink low vbn vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcset low pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* low has only a current-source load; 100 fF slows its edge so that the step control follows
+* it, where the bare node began to fall inside one 150 ns step at the RAIL_OK trip and Newton
+* diverged (note on a comparator decision inside one long step)
+xclowc low vss cap_cmim w=8u l=8u
 
 * vbg detector, about 0.85 V
 xdetp absent vbp vdd vdd sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdetn absent vbg vss vss sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdetset absent pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 100 fF for the same reason: absent has a current-source pull-up against a long nmos
+xabsentc absent vss cap_cmim w=8u l=8u
 
 * rail_ok = nor(low, absent, pd)
 * low and absent are preset high in power-down, so rail_ok stays low after a wake until both

@@ -86,8 +86,9 @@ On a fresh machine with the kit in `$PDK_ROOT` (default /opt/pdk):
     make test    # unit tests, then signoff run on each configuration in signoff/
 
 `make logic` maps rtl/cal_fsm.sv to sg13g2_stdcell with Yosys and compiles the netlist with the
-kit's cell models for d_cosim. `make typ` runs the `system` bench at the typical corner; it does
-not reach its end yet (see function_typ above). `make test` builds everything from source and
+kit's cell models for d_cosim. `make typ` runs the `system` bench at the typical corner; it runs
+to its end in about 15 minutes of CPU (877 s and 957 s in two scratch runs), three times the
+5-minute aim. `make test` builds everything from source and
 runs `signoff run` whole on signoff/illas.toml and signoff/comparator.toml. The targets
 `corners`, `mc`, `core`, `model`, `bank`, `cal` and `datasheet` are not built yet. They stop
 with a message, and their parts stand in signoff/pending.
@@ -107,11 +108,13 @@ Tools used: Yosys (with read_slang), Icarus Verilog, ngspice 45 with the kit's O
 Python 3 with pytest, and signoff. .ci/run installs make, Python and pytest where missing and
 fails when any of the others is absent.
 
-The options of signoff/illas.toml are `reltol=1e-4 method=gear`. The whole-monitor decks add
-`chgtol=1e-16 xtrtol=7`, and the logic-free system decks, the system deck and nonoverlap a
-step limit of 200 ns or 40 ns; the reason for each stands beside it in the deck. The kit's MOS
-models have no Newton limiting and ngspice retries a failed time point from its last iterate,
-so a long step across a fast event ends a run (note on the driver's convergence).
+The options of signoff/illas.toml are `reltol=1e-4 method=gear rshunt=1e12`. The whole-monitor
+decks add `chgtol=1e-16 xtrtol=7` and a step limit: 150 ns in the system decks, the monitor
+decks and the comparator bench, 75 ns in cal_offset and supply_step, and 40 ns in nonoverlap;
+the reason for each stands beside it in the deck. The kit's MOS models have no Newton limiting
+and ngspice retries a failed time point from its last iterate, so a long step across a fast
+event, such as a comparator's decision, ends a run (notes on the driver's convergence and on a
+comparator decision inside one long step).
 
 That CI run took 88.7 minutes of wall time and 640 minutes of CPU on 8 cores, far over the
 30-minute target, and ended in SIGNOFF FAIL for signoff/illas.toml only because the rows

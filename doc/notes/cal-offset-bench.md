@@ -29,7 +29,7 @@ corner and sample.
 | signal | in the monitor | in the bench |
 |---|---|---|
 | pd_a | driver, held by the power-on flag until the rail detector trips | held until the rail ramp passes 1.4 V |
-| SETTLED | driver's settle timer, about 10 us after BIAS_OK, RAIL_OK and VREF_OK | rises at 30 us |
+| SETTLED | driver's settle timer, about 10 us after BIAS_OK, RAIL_OK and VREF_OK | rises at 50 us |
 | ANALOG_OK | BIAS_OK and RAIL_OK and SETTLED | the driver's own output gates (drv_nand3, drv_inv) |
 | REF_FAST | FAST or not SETTLED | the driver's own output gates (drv_inv, drv_nand2) |
 
@@ -64,9 +64,26 @@ value that fails, so a failed measure counts as missing rather than keeping an o
 
 ## Options and run time
 
-The deck sets no option of its own. d_cosim lowers the truncation tolerance to 1 for the whole
-circuit, and the earlier deck's `xtrtol=7` undid that. Scratch runs at tt (1.33/10 um gate-line
-mirror, otherwise the cell as now) with the signoff options `reltol=1e-4 method=gear`:
+The deck now sets `xtrtol=7 chgtol=1e-16` and a 75 ns step limit, and SETTLED rises at 50 us
+(it rose at 30 us, and at slow_cold a flag was still low in the 10 us before it). The cause of
+the stops and the step limit are in the note on a comparator decision inside one long step; the
+shunt of signoff/illas.toml mends the cost of factoring at slow_cold. Scratch runs with no
+mismatch:
+
+| corner | options, step limit, SETTLED | result | CPU (s) | accepted points |
+|---|---|---|---|---|
+| slow_cold | as before: none, 1 us, 30 us | not finished in 8 minutes (CI run) | | |
+| slow_cold | `xtrtol=7 chgtol=1e-16`, 200 ns, 30 us | stop at 363.2 us; 1,056 s of the 1,255 s factoring | 1,255 | 10,009 |
+| slow_cold | same with `rshunt=1e12` | stop at 363.2 us | 136 | 10,040 |
+| slow_cold | same, 100 ns | complete, voided by a flag low before SETTLED | 147 | 14,123 |
+| slow_cold | same, 100 ns, 50 us | stop at 241.3 us | 108 | |
+| slow_cold | same, 75 ns, 50 us | offset 0.637 mV, raw 0.176 mV, steps 1.591 mV, codes 31, 31 | 154 | 16,031 |
+| tt | same, 100 ns, 50 us | offset 0.582 mV, raw 0.257 mV, steps 1.638 mV, codes 31, 31 | 158 | 14,829 |
+
+The earlier runs, below, used no option of the deck's own. d_cosim lowers the truncation
+tolerance to 1 for the whole circuit, and the earlier deck's `xtrtol=7` undid that. Scratch
+runs at tt (1.33/10 um gate-line mirror, otherwise the cell as then) with the signoff options
+`reltol=1e-4 method=gear`:
 
 | variant | result | CPU (s) | points (accepted, rejected) |
 |---|---|---|---|

@@ -34,7 +34,19 @@ stops need the driver's release of the whole monitor and are not in the logic's 
 
 ## State
 
-Not mended. The deck keeps `chgtol=1e-16`, `xtrtol=7` and a 200 ns step limit like the
-logic-free decks, and function_typ stands in signoff/pending with these attempts. The next
-step is to slow the whole release (power-on flag, PD_A and RAIL_OK over about a microsecond)
-and the first making edge into the bank, and to find the event behind the stop at 97.2 us.
+Mended for the system deck at tt. The last stop, at 3.934 ms in the final move, was comparator
+L deciding inside one 200 ns step (note on a comparator decision inside one long step). With a
+150 ns step limit, and 100 fF on the bias's `low` and `absent` nodes for the RAIL_OK trip that
+stopped system_vc18 at 36.1 us, scratch runs ran to the end at tt:
+
+| deck at tt | result | CPU (s) | accepted points |
+|---|---|---|---|
+| system, 150 ns, bias as before | 0 errors, 4 moves | 957 | 45,159 |
+| system, 150 ns, bias with the two 100 fF | 0 errors, 4 moves | 877 | 45,100 |
+| system_vc18, 150 ns, bias with the two 100 fF | 0 errors, 3 moves | 589 | 30,447 |
+| system_novddd, 150 ns, bias as before | 0 errors, 4 moves | 777 | 38,159 |
+| system_vc1, 150 ns, bias as before | 2 errors: the rail reached 3.779 V before the first move | 887 | 42,855 |
+| system_wake_novddd, 150 ns, bias as before | 0 errors, PD low 25.0 us after VDDD was lost | 473 | 15,696 |
+| system at slow_cold, 150 ns, bias as before | stop at 4.074 ms in SP, with the rail at 1.691 V and the bottom cell at 0.867 V, before the last move | 923 | 43,133 |
+
+Each run is about three times the 5-minute target.
