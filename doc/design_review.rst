@@ -177,6 +177,9 @@ Cases of the second reading
 Findings of the first-circuit review
 ------------------------------------
 
+In the two tables below, CI is ``.ci/run`` on a clean clone of commit e928eaf (signoff run on
+both configurations), as in the README's results.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 9 26 22
@@ -198,16 +201,16 @@ Findings of the first-circuit review
      - fatal
      - A logic-supply detector that needs no bias.
      - ``startup`` (own row ``logic_supply_loss``) at every corner in CI. ``system_wake_novddd``
-       showed the wake with 0 errors at tt before the driver's timers changed, and now stops at
-       162.8 us (pending).
+       at tt in CI: 0 errors, PD low in the rail domain 26.9 us after VDDD was lost.
    * - F3
      - The trim span reached +47.1 mV at tt and +45.9 mV at slow_cold, and the raw offset was
        computed from the design step.
      - serious
      - A larger DAC step, and the raw offset from the step measured in each sample.
-     - ``comparator`` (own rows ``trim_span_pos`` and ``trim_span_neg``) at tt and fast_hot in CI;
-       it stops at slow_cold (pending). ``cal_offset`` prints the raw offset from the step
-       measured in each sample.
+     - ``comparator`` (own rows ``trim_span_pos`` and ``trim_span_neg``) at every corner in CI,
+       50.65 mV at least (slow_cold). ``cal_offset`` prints the raw offset from the step
+       measured in each sample; with mismatch those steps spread from 1.328 mV to 1.982 mV,
+       so the span of the smallest is 41.8 mV (own pending row ``trim_step_spread``).
    * - F4
      - At code 8 with 5 mV of overdrive the falling rail step gave a 0.5 us false output, as the
        bias lines dipped while the DAC current held.
@@ -218,8 +221,9 @@ Findings of the first-circuit review
      - The calibration bench took 8.1 min a sample and could not give its rows in CI.
      - serious
      - A calibration bench without the driver, bank or gate loads.
-     - ``cal_offset`` in CI: 18 of 20 samples at tt and 14 of 20 at fast_hot, worst 1.127 mV,
-       about 225 s a run; no sample at slow_cold finished (pending).
+     - ``cal_offset`` in CI: 16 of 20 samples at tt, 11 of 20 at slow_cold and 16 of 20 at
+       fast_hot gave figures, worst 1.309 mV, 154 s to 190 s a run; the other samples are
+       listed in pending with their causes.
    * - F6
      - nonoverlap printed four flags with no row, and supply_current gave currents without
        checking READY or the end of the run.
@@ -244,8 +248,8 @@ Findings of the first-circuit review
        Newton at clock edges.
      - serious
      - The mapped gate netlist in Icarus through d_cosim in every bench.
-     - Every bench uses benches/logic.inc. ``function_typ`` still has no figure, because the
-       system run stops on the analog circuit (pending).
+     - Every bench uses benches/logic.inc. ``function_typ`` met in CI with 0 errors (873 s of
+       CPU), after the 150 ns step limit (note on a comparator decision inside one long step).
    * - F10
      - The scaled bank's rail capacitor shares charge at every move, which leaves the bottom cell
        55 mV to 141 mV from the threshold that it crossed, so the system run never shows the
@@ -258,8 +262,9 @@ Findings of the first-circuit review
      - serious for CI time
      - Moves that converge at the default truncation tolerance, and fewer devices.
      - Not met. The timers and delays lost their snaps, but a move still costs about 1,700
-       points and the whole-monitor decks still need ``chgtol=1e-16`` (note on the driver's
-       convergence, README run times).
+       points, the whole-monitor decks still need ``chgtol=1e-16``, and a comparator decision
+       needs a step limit of 150 ns or 75 ns (notes on the driver's convergence and on a
+       comparator decision inside one long step, README run times).
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -300,4 +305,5 @@ Findings of the review of the changed plan
      - serious
      - Calibration bench without the driver, bank or pump, and every bench timed at tt and
        slow_cold.
-     - The README's run-time table. CI does not fit 30 minutes yet.
+     - The README's run-time table, from the CI run. CI took 51.6 minutes on 8 cores and does
+       not fit 30 minutes yet.

@@ -45,33 +45,35 @@ with the harvester dark leaves the monitor off with every switch open (system_da
 ## Results
 
 Every figure below is from the schematic; no block is drawn yet. "CI run" is `.ci/run` on a
-clean clone of commit 1858693 with an empty HOME (signoff run on both configurations), and
-figures at the typical corner name no corner. Rows not yet met, and rows whose bench
-has not completed a run, stand in signoff/pending with the reason for each.
+clean clone of commit e928eaf with an empty HOME (signoff run on both configurations; 51.6
+minutes of wall time and 377 minutes of CPU on 8 cores), and figures at the typical corner name
+no corner. Rows not yet met, and rows whose bench has not completed a run, stand in
+signoff/pending with the reason for each.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typ (system.errors) | 0 | no figure: the run stops with "timestep too small" at 3.934 ms, in its last move (pending) | CI run |
-| function_corners | 0 | no figure: stops at 1.763 ms (slow_cold) and 72.5 us (fast_hot) (pending) | CI run |
-| function_precharged_1v0, function_precharged_1v8, function_no_logic_supply (own) | 0 | no figure: stops at 3.744 ms, 36.0 us and 3.978 ms (pending) | CI run |
-| no_logic_supply_wake, no_logic_supply_wake_time (own) | 0, 100 us | no figure: stop at 162.8 us (pending); before the driver's timers changed, 0 errors and PD low in the rail domain 13.4 us after VDDD was lost | CI run; `signoff sim ... system_wake_novddd --corner tt` on the earlier driver |
-| logic_supply_loss (own) | 50 us | 9.88 us (tt), 29.80 us (slow_cold), 5.59 us (fast_hot) | CI run |
+| function_typ (system.errors) | 0 | 0: four moves, rail 1.701 V to 3.583 V | CI run |
+| function_corners | 0 | 0 at tt; 1 at fast_hot, where the rail reaches 3.632 V before the first move; slow_cold stops at 93.3 us (pending) | CI run |
+| function_precharged_1v0 (own) | 0 | 2: the rail reaches 3.779 V before the first move (pending) | CI run |
+| function_precharged_1v8, function_no_logic_supply (own) | 0 | 0, 0 | CI run |
+| no_logic_supply_wake, no_logic_supply_wake_time (own) | 0, 100 us | 0, 26.9 us | CI run |
+| logic_supply_loss (own) | 50 us | 29.8 us at most (slow_cold), 5.6 us at least (fast_hot) | CI run |
 | dark_bank_switches, dark_bank_stress (own) | 0, 3.6 V | 0, 1.786 V; the rail stays near 1.3 V and the monitor off | CI run |
-| offset_cal (cal_offset) | 2.5 mV | worst 1.037 mV over 18 of 20 samples at tt and 1.127 mV over 14 of 20 at fast_hot; no figure at slow_cold, where no sample finished in 8 minutes (pending) | CI run |
-| offset_raw (stretch) | 48 mV | worst 3.47 mV (tt) and 3.63 mV (fast_hot) over the same samples, each from its own measured step | CI run |
-| trim_span_pos, trim_span_neg (own) | 48 mV | 51.76 mV, 53.57 mV (tt); 53.37 mV and more (fast_hot); slow_cold stops at 392.6 us (pending) | CI run |
-| step_immunity, step_immunity_5mv | 0 | 0 at tt and fast_hot, 0 at 5 mV at tt; slow_cold not finished in 20 minutes (pending) | CI run |
-| cold_start, cold_start_outputs | 200 us, 0 | 68.0 us and 0 (tt), 61.0 us and 0 (fast_hot); slow_cold not finished in 15 minutes (pending) | CI run |
-| wake, wake_outputs | 30 us, 0 | 16.0 us and 0 (fast_hot); tt and slow_cold not finished in 15 minutes (pending) | CI run |
+| offset_cal (cal_offset) | 2.5 mV | worst 1.297 mV (tt, 16 of 20 samples), 1.062 mV (slow_cold, 11 of 20), 1.309 mV (fast_hot, 16 of 20); the other 17 samples gave no figure (pending) | CI run |
+| offset_raw (stretch) | 48 mV | worst 4.38 mV (tt), 2.64 mV (slow_cold), 4.41 mV (fast_hot) over the same samples, each from its own measured step | CI run |
+| trim_span_pos, trim_span_neg (own) | 48 mV | 50.65 mV and 52.30 mV at slow_cold, the smallest of the three corners | CI run |
+| step_immunity, step_immunity_5mv | 0 | 0 at every corner, 0 at 5 mV at tt | CI run |
+| cold_start, cold_start_outputs | 200 us, 0 | 61.0 us (fast_hot) to 93.0 us (slow_cold), 0 | CI run |
+| wake, wake_outputs | 30 us, 0 | 24.0 us at tt, 43.0 us at slow_cold; fast_hot voided by a d_cosim time reversal (pending) | CI run |
 | slow_ramp_wait, slow_ramp_codes (own) | 0 | no figure: stop at 22.1 us with the rail held at 1.5 V (pending) | CI run |
 | nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 388.6 ns (fast_hot, 3.6 V) to 582.5 ns (slow_cold, 1.7 V) over the six runs | CI run |
 | poweron_off, blanking, illegal_decision, pd_in_move (own) | 1, 1, 0, 0 | 1, 1, 0, 0 in all six nonoverlap runs | CI run |
-| ref_drift (tc_ppm) | 60 ppm/C | 4.49 at most (tt, 3.6 V); 0.91 to 3.26 at the other corners | CI run |
-| ref_stability (pm_deg) | 45 deg | 66.6 (slow_cold) to 70.8 | CI run |
+| ref_drift (tc_ppm) | 60 ppm/C | 4.49 at most (tt, 3.6 V) | CI run |
+| ref_stability (pm_deg) | 45 deg | 70.5 at least (tt) | CI run |
 | ref_psrr (stretch) | 40 dB | 70.5 (fast_hot) to 74.0 | CI run |
 | bias_startup, ref_startup | 1 | 1, 1 at every corner | CI run |
-| active_current | 20 uA | 9.43 uA at tt and 3.6 V (12.9 uA at fast_hot) | CI run |
-| pd_current (stretch) | 50 nA | 23.6 nA at fast_hot | CI run |
+| active_current | 20 uA | 9.44 uA at tt and 3.6 V (12.9 uA at fast_hot) | CI run |
+| pd_current (stretch) | 50 nA | 30.6 nA at fast_hot; the previous CI run, before the 1e12 shunt and the bias's new capacitors, gave 23.6 nA, and the difference is not traced | CI run |
 
 The system decks' 100 nF rail capacitor is 40 % of the scaled bank's series stack, so each
 move shares charge and leaves the bottom cell 55 mV to 141 mV from the threshold that it
@@ -116,32 +118,32 @@ and ngspice retries a failed time point from its last iterate, so a long step ac
 event, such as a comparator's decision, ends a run (notes on the driver's convergence and on a
 comparator decision inside one long step).
 
-That CI run took 88.7 minutes of wall time and 640 minutes of CPU on 8 cores, far over the
-30-minute target, and ended in SIGNOFF FAIL for signoff/illas.toml only because the rows
-no_logic_supply_wake, no_logic_supply_wake_time, trim_span_pos and trim_span_neg were not yet
-in the pending list; they are now. signoff/comparator.toml ended in SIGNOFF OPEN.
+The CI run named above ended in SIGNOFF OPEN on both configurations. Its lock check was N/A,
+as a clean clone has no ../shared beside it; `signoff lock` in the checkout passes.
 
 ## Bench run times
 
-Single-threaded ngspice, CPU seconds of one run, on a machine shared with other runs where so
-marked; "points" are accepted time points.
+CPU seconds of one single-threaded ngspice run ("Total analysis time") and accepted time points,
+in the CI run named above, with eight runs at a time on 8 cores.
 
-| Bench | Run | CPU | Points | Note |
+| Bench | Runs | CPU (s) | Points | Note |
 |---|---|---|---|---|
-| cal_offset | tt, no mismatch | about 200 s | 9,082 | target 90 s a sample; slow_cold did not finish in 8 minutes |
-| comparator | slow_cold | 166 s | 17,233 | one transient over 12 codes |
-| nonoverlap | tt 1.7 V, fast_hot 3.6 V | 691 s, 848 s | 23,280, 28,172 | about 1,700 points a plain move at 27 ms a point |
-| nonoverlap | slow_cold 3.6 V | 1,331 s | 24,572 | 1 us step argument |
-| system_wake_novddd | tt | 839 s | 15,194 | shared machine; the calibration's clock edges take most points |
-| system_dark | tt | 44 s | 632 | |
-| supply_current | fast_hot | 1,264 s | | shared machine |
-| startup | tt, slow_cold, fast_hot | 137 s, 230 s, 158 s | | shared machine |
-| cold_hold | tt | 202 s to its stop | 2,559 | |
-| system | tt | 594 s to its stop at 297.9 us | 13,314 | 100 ns breakpoints to 200 us; the start costs 45 ms a point |
+| cal_offset | 20 samples at each corner | 190 mean at tt (212 most), 154 at slow_cold, 169 at fast_hot | 17,674 (tt sample 1) | 75 ns step limit; target 90 s a sample |
+| system | tt, fast_hot | 873, 850 | 45,118, 44,741 | 150 ns step limit; target 300 s; slow_cold stops at 93.3 us after 107 s |
+| system_vc1, system_vc18, system_novddd | tt | 808, 598, 698 | 42,835, 30,480, 38,140 | |
+| system_wake_novddd | tt | 425 | 15,568 | |
+| system_dark | tt | 18 | 641 | |
+| supply_step | tt, slow_cold, fast_hot | 579, 637, 628 | | 75 ns step limit |
+| wake | tt, slow_cold, fast_hot | 569, 558, 537 | | 150 ns step limit |
+| cold_start | tt, slow_cold, fast_hot | 312, 303, 283 | | |
+| supply_current | tt at 3.6 V, fast_hot | 470, 404 | | |
+| nonoverlap | six runs | 305 to 385 | | 40 ns step argument |
+| comparator | tt, slow_cold, fast_hot | 101, 100, 96 | 21,341, 20,689, 21,035 | one transient over 12 codes |
+| startup | tt, slow_cold, fast_hot | 27, 25, 29 | | |
+| cold_hold | tt | 106 to its stop at 22.1 us | 2,543 | |
 
-CPU seconds in the CI run, with eight runs at a time: cal_offset 225 s on average at tt and
-fast_hot (282 s at most), slow_cold past 8 minutes; supply_step 780 s (tt) and 895 s
-(fast_hot); cold_start 455 s (tt) and 413 s (fast_hot); wake 796 s (fast_hot); supply_current
-703 s (tt) and 654 s (fast_hot); nonoverlap 559 s to 1,317 s; system 1,209 s (tt) to its stop;
-comparator 186 s (tt) and 204 s (fast_hot); startup 57 s to 75 s. The whole CI does not fit 30
-minutes on 8 cores, and cal_offset's 60 runs are the largest share.
+The whole CI took 51.6 minutes of wall time and 377 minutes of CPU, over the 30-minute target.
+cal_offset's 60 runs take about 170 CPU-minutes, and each system-level run takes about three
+times its 5-minute target, as the 150 ns step limit and the moves' 1,700 points a move set the
+count of points. The shunt of signoff/illas.toml cut the slow_cold runs most: nonoverlap took
+305 s to 385 s against 559 s to 1,317 s in the CI run before it.

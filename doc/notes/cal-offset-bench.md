@@ -130,3 +130,29 @@ voided by the bench itself, whose test for a failed code measure (a reading belo
 caught low code bits that read a fraction of a nanovolt below 0 V. The test is now against
 -0.5 V, and those samples have not been rerun. Sample 8 missed three crossings as well. The step
 of 1.92 mV on comparator L of sample 1 is far from the others and has not been explained.
+
+## CI run with the 75 ns step limit
+
+`.ci/run` on a clean clone of commit e928eaf, 20 samples at each corner, 154 s to 190 s of CPU
+a run on average:
+
+| corner | samples with figures | worst offset_mv | worst raw_offset_mv |
+|---|---|---|---|
+| tt | 16 of 20 | 1.297 | 4.38 |
+| slow_cold | 11 of 20 | 1.062 | 2.64 |
+| fast_hot | 16 of 20 | 1.309 | 4.41 |
+
+The measured steps spread from 1.328 mV to 1.982 mV. The 17 samples without figures:
+
+| cause | samples |
+|---|---|
+| a crossing of the probe ramps outside their 6 mV window, after the move of 16 codes | 2, 5, 16 at tt; 1, 5, 16 at fast_hot; 15 at slow_cold |
+| VREF_OK read low at the end of the 10 us before SETTLED | 10 at tt and at fast_hot |
+| READY never rose | 2, 5, 9, 10, 16 at slow_cold |
+| "timestep too small" at 437 us to 453 us, in the probe ramps | 7, 17, 20 at slow_cold |
+
+The probe window is centred on 16 design steps and reaches 6 mV either side. The smallest
+measured step, 19 % below the design, moves the trip point 5.0 mV from that centre, so with the
+offset and the decision delay a crossing can fall outside; a wider window is the next change.
+The same sample numbers fail at several corners, so the causes follow the mismatch of those
+samples; none is traced per sample yet.

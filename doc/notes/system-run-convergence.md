@@ -50,3 +50,9 @@ stopped system_vc18 at 36.1 us, scratch runs ran to the end at tt:
 | system at slow_cold, 150 ns, bias as before | stop at 4.074 ms in SP, with the rail at 1.691 V and the bottom cell at 0.867 V, before the last move | 923 | 43,133 |
 
 Each run is about three times the 5-minute target.
+
+In the CI run of commit e928eaf, which has the hysteresis delay of RAIL_OK as well, system ran
+to its end at tt (0 errors, 873 s) and fast_hot (1 error, the rail at 3.632 V before the first
+move, 850 s), system_vc1, system_vc18, system_novddd and system_wake_novddd at tt with the same
+error counts as in the table, and system at slow_cold stopped at 93.3 us in the start, not yet
+traced.
