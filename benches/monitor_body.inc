@@ -25,8 +25,9 @@ xdut vdd 0 vddd bot pd short_d fast_d hold_d tl5_d tl4_d tl3_d tl2_d tl1_d tl0_d
 * edge, because the kit's MOS models have no Newton limiting and a failed step inherits its
 * iterate; xtrtol gives the analog part the default truncation tolerance that the bridges cut to 1
 .option chgtol=1e-16 xtrtol=7
-* each deck's 150 ns step limit keeps a comparator decision over several steps; across one longer step
-* the gain chain sends Newton to NaN (note on a comparator decision inside one long step)
+* each whole-monitor deck's step limit of 150 ns (75 ns in supply_step) keeps a comparator
+* decision over several steps; across one longer step the gain chain sends Newton to NaN (note
+* on a comparator decision inside one long step)
 
 .include benches/logic.inc
 .model cal_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"]

@@ -26,8 +26,7 @@ cclk clk 0 5f
 
 * the charge tolerance and xtrtol as in benches/monitor_body.inc and the logic-free system decks;
 * without them the run stops at the rail detector's trip near 1.38 V
-* the 150 ns step limit keeps a comparator decision over several steps; across one longer step
-* the gain chain sends Newton to NaN (note on a comparator decision inside one long step)
+* the 150 ns step limit of the tran line for the reason given in benches/monitor_body.inc
 .option chgtol=1e-16 xtrtol=7
 
 xdut vdd 0 vddd bot pd short_d fast_d hold_d tl5_d tl4_d tl3_d tl2_d tl1_d tl0_d

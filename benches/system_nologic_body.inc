@@ -4,8 +4,7 @@
 
 * the kit's mos models have no newton limiting, so every driver edge needs a fine charge
 * tolerance to keep the iterates finite
-* the 150 ns step limit keeps a comparator decision over several steps; across one longer step
-* the gain chain sends Newton to NaN (note on a comparator decision inside one long step)
+* the 150 ns step limit of the tran line for the reason given in benches/monitor_body.inc
 .option chgtol=1e-16
 
 * bank at rest, every cell at vc0, rail capacitor empty
