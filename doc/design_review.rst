@@ -177,8 +177,8 @@ Cases of the second reading
 Findings of the first-circuit review
 ------------------------------------
 
-In the two tables below, CI is ``.ci/run`` on a clean clone of commit e928eaf (signoff run on
-both configurations), as in the README's results.
+In the two tables below, CI is ``.ci/run`` on a clean clone of commit e864bd6 (signoff run on
+both configurations), as in the README's results; the CI run of e928eaf gave the same figures.
 
 .. list-table::
    :header-rows: 1

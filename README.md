@@ -45,9 +45,10 @@ with the harvester dark leaves the monitor off with every switch open (system_da
 ## Results
 
 Every figure below is from the schematic; no block is drawn yet. "CI run" is `.ci/run` on a
-clean clone of commit e928eaf with an empty HOME (signoff run on both configurations; 51.6
-minutes of wall time and 377 minutes of CPU on 8 cores), and figures at the typical corner name
-no corner. Rows not yet met, and rows whose bench has not completed a run, stand in
+clean clone of commit e864bd6 with ../shared beside it and an empty HOME (signoff run on both
+configurations; 54.1 minutes of wall time and 398 minutes of CPU on 8 cores). It gave the same
+figures as the CI run of e928eaf, the last commit that changed a bench or a cell. Figures at the
+typical corner name no corner. Rows not yet met, and rows whose bench has not completed a run, stand in
 signoff/pending with the reason for each.
 
 | Row | Limit | Figure | Run |
@@ -118,8 +119,8 @@ and ngspice retries a failed time point from its last iterate, so a long step ac
 event, such as a comparator's decision, ends a run (notes on the driver's convergence and on a
 comparator decision inside one long step).
 
-The CI run named above ended in SIGNOFF OPEN on both configurations. Its lock check was N/A,
-as a clean clone has no ../shared beside it; `signoff lock` in the checkout passes.
+The CI run named above ended in SIGNOFF OPEN on both configurations, with the lock check
+passed (2 of 2 locked files unchanged).
 
 ## Bench run times
 
@@ -142,7 +143,8 @@ in the CI run named above, with eight runs at a time on 8 cores.
 | startup | tt, slow_cold, fast_hot | 27, 25, 29 | | |
 | cold_hold | tt | 106 to its stop at 22.1 us | 2,543 | |
 
-The whole CI took 51.6 minutes of wall time and 377 minutes of CPU, over the 30-minute target.
+The whole CI took 54.1 minutes of wall time and 398 minutes of CPU, over the 30-minute target
+(51.6 and 377 in the CI run of e928eaf).
 cal_offset's 60 runs take about 170 CPU-minutes, and each system-level run takes about three
 times its 5-minute target, as the 150 ns step limit and the moves' 1,700 points a move set the
 count of points. The shunt of signoff/illas.toml cut the slow_cold runs most: nonoverlap took
