@@ -305,5 +305,5 @@ Findings of the review of the changed plan
      - serious
      - Calibration bench without the driver, bank or pump, and every bench timed at tt and
        slow_cold.
-     - The README's run-time table, from the CI run. CI took 51.6 minutes on 8 cores and does
+     - The README's run-time table, from the CI run. CI took 54.1 minutes on 8 cores and does
        not fit 30 minutes yet.
