@@ -125,7 +125,9 @@ passed (2 of 2 locked files unchanged).
 ## Bench run times
 
 CPU seconds of one single-threaded ngspice run ("Total analysis time") and accepted time points,
-in the CI run named above, with eight runs at a time on 8 cores.
+in the CI run of e928eaf, with eight runs at a time on 8 cores. In the run of e864bd6 the same
+runs took from 10 % less (system at fast_hot) to 38 % more (nonoverlap at tt, 3.6 V), as the
+runs shared the machine differently.
 
 | Bench | Runs | CPU (s) | Points | Note |
 |---|---|---|---|---|
