@@ -10,22 +10,25 @@ cal_offset: trip points of both comparators after start-up calibration, at rails
 .option xtrtol=7 chgtol=1e-16
 
 * schedule
-* the rail leaves the corner's value at t_cal, and READY must have risen by then. each rail
-* then gets four ramps of a tap against vref (L up, L down, H up, H down), the idle tap parked
-* below its window. after the last of them one clock edge moves both codes by 16, and one more
-* set of faster ramps gives the trim step of each comparator.
-.param t_release={10u*1.4/vdd} t_settle=50u n_clock=58
-.param t_cal={t_settle + 62u} edge=2u settle=10u
+* the rail leaves the corner's value at t_cal, and READY must have risen by then. both taps
+* then ramp together against vref at each rail, up and back down. one clock edge then moves
+* both codes by 4, and a last ramp gives the trim step of each comparator.
+* keep every ramp at 0.25 mV/us under the 75 ns limit. At 0.5 mV/us the gain node of
+* comparator L fell 0.28 V in one step at slow_cold and Newton failed.
+* the probe's 6 mV window holds steps of 1.05 mV to 2.25 mV with a trip point at 2.5 mV,
+* because the steps of the samples spread from 1.31 mV to 2.23 mV.
+.param t_release={10u*1.4/vdd} t_settle=50u n_clock=54
+.param t_cal={t_settle + 54u} edge=2u settle=10u
 .param window=4m slope=0.25e3 ramp={2*window/slope}
-.param probe_window=6m probe_slope=0.5e3 probe_ramp={2*probe_window/probe_slope}
+.param probe_window=6m probe_slope=0.25e3 probe_ramp={2*probe_window/probe_slope}
 .param start_low={t_cal + edge + settle}
-.param t_step={start_low + 4*ramp + 2u}
+.param t_step={start_low + 2*ramp + 2u}
 .param start_high={t_step + edge + settle}
-.param t_probe={start_high + 4*ramp + 4u}
+.param t_probe={start_high + 2*ramp + 4u}
 .param start_probe={t_probe + settle}
-.param t_stop={start_probe + 4*probe_ramp + 2u}
-.param step_design=1.64m
-.csparam t_settle={t_settle} t_cal={t_cal} t_probe={t_probe} t_stop={t_stop}
+.param t_stop={start_probe + 2*probe_ramp + 2u}
+.param move=4 step_design=1.64m
+.csparam t_settle={t_settle} t_cal={t_cal} t_probe={t_probe} t_stop={t_stop} move={move}
 .csparam ramp={ramp} probe_ramp={probe_ramp} slope={slope} probe_slope={probe_slope}
 .csparam start_low={start_low} start_high={start_high} start_probe={start_probe}
 
@@ -104,6 +107,8 @@ cw_logic_off logic_off 0 40f
 
 * host: logic supply, reset, and a 1 MHz clock through 1 kohm, gated off by READY as the host
 * gates it, then the probe's single edge
+* 100 ns clock edges, because ngspice restarts its step small at every edge of a pulse source
+* and 5 ns edges cost about ten more time points a cycle
 vvddd vddd_s 0 {vddd}
 rvddd vddd_s vddd 1
 cvddd vddd 0 100n
@@ -111,8 +116,8 @@ vrst rst_n_s 0 pwl(0 0 5u 0 5.01u {vddd})
 rrst rst_n_s rst_n 1k
 vpd pd_s 0 0
 rpd pd_s pd 1k
-vclock clock_raw 0 pulse(0 {vddd} {t_settle + 0.5u} 5n 5n 495n 1u {n_clock})
-vprobe probe_raw 0 pulse(0 {vddd} {t_probe} 5n 5n 495n 1u 1)
+vclock clock_raw 0 pulse(0 {vddd} {t_settle + 0.5u} 100n 100n 400n 1u {n_clock})
+vprobe probe_raw 0 pulse(0 {vddd} {t_probe} 100n 100n 400n 1u 1)
 bclock clk_s 0 v = v(clock_raw) * (v(ready) < {vddd/2} && v(pd) < {vddd/2} && v(rst_n) > {vddd/2} ? 1 : 0)
 + + v(probe_raw)
 rclk clk_s clk 1k
@@ -121,28 +126,22 @@ cclk clk 0 5f
 * divider taps, each behind the divider's output impedance at that tap (1.8 Mohm string,
 * taps near 16/35 and 8/35) and the string's share of capacitance
 * each tap rides on vref, so that every window is centred on its trip point at every corner
-* and sample. for the probe ramps both taps first drop 30 mV, below the trip point that either
-* direction of the move gives, and then come back centred on 16 design steps above or below,
-* as bit 4 of that comparator's code now says.
-.param low={-window} high={window} parked={-window - 30m}
+* and sample. for the probe ramp both taps first drop below the trip point that either
+* direction of the move gives, and then come back centred on 4 design steps above or below,
+* as bit 2 of that comparator's code now says.
+.param low={-window} high={window} parked={-window - 2*move*step_design}
 .param probe_low={-probe_window} probe_high={probe_window}
-vplan_l plan_l 0 pwl(0 {low}
+vplan plan 0 pwl(0 {low}
 + {start_low} {low} {start_low + ramp} {high} {start_low + 2*ramp} {low}
 + {start_high} {low} {start_high + ramp} {high} {start_high + 2*ramp} {low}
 + {t_probe - 3u} {low} {t_probe - 1u} {parked} {t_probe + 3u} {parked} {t_probe + 5u} {probe_low}
 + {start_probe} {probe_low} {start_probe + probe_ramp} {probe_high}
 + {start_probe + 2*probe_ramp} {probe_low})
-vplan_h plan_h 0 pwl(0 {low}
-+ {start_low + 2*ramp} {low} {start_low + 3*ramp} {high} {start_low + 4*ramp} {low}
-+ {start_high + 2*ramp} {low} {start_high + 3*ramp} {high} {start_high + 4*ramp} {low}
-+ {t_probe - 3u} {low} {t_probe - 1u} {parked} {t_probe + 3u} {parked} {t_probe + 5u} {probe_low}
-+ {start_probe + 2*probe_ramp} {probe_low} {start_probe + 3*probe_ramp} {probe_high}
-+ {start_probe + 4*probe_ramp} {probe_low})
 vprobe_on probe_on 0 pwl(0 0 {t_probe + 3u} 0 {t_probe + 5u} 1)
-btap_l tapl_s 0 v = v(vref) + v(plan_l)
-+ + v(probe_on) * {16*step_design} * (2 * v(tl4) / v(vdd) - 1)
-btap_h taph_s 0 v = v(vref) + v(plan_h)
-+ + v(probe_on) * {16*step_design} * (2 * v(th4) / v(vdd) - 1)
+btap_l tapl_s 0 v = v(vref) + v(plan)
++ + v(probe_on) * {move*step_design} * (2 * v(tl2) / v(vdd) - 1)
+btap_h taph_s 0 v = v(vref) + v(plan)
++ + v(probe_on) * {move*step_design} * (2 * v(th2) / v(vdd) - 1)
 rtap_l tapl_s tapl 446k
 rtap_h taph_s taph 315k
 ctap_l tapl 0 50f
@@ -223,7 +222,7 @@ let probe_l = probe_l + 32 - 64*(probe_l ge 32)
 let probe_h = probe_h + 32 - 64*(probe_h ge 32)
 let move_l = probe_l - code_l
 let move_h = probe_h - code_h
-let misses = misses + (abs(move_l) ne 16) + (abs(move_h) ne 16)
+let misses = misses + (abs(move_l) ne move) + (abs(move_h) ne move)
 
 * trip points
 * each is the mean of the tap against vref at the output's rising edge on the up ramp and at
@@ -236,16 +235,16 @@ while case lt 6
   let side = case - 2*floor(case/2)
   let rail_half = 1.75
   let rate = slope
-  let up_from = start_high + 2*side*ramp
+  let up_from = start_high
   let up_to = up_from + ramp
   if case lt 2
     let rail_half = 0.875
-    let up_from = start_low + 2*side*ramp
+    let up_from = start_low
     let up_to = up_from + ramp
   end
   if case ge 4
     let rate = probe_slope
-    let up_from = start_probe + 2*side*probe_ramp
+    let up_from = start_probe
     let up_to = up_from + probe_ramp
   end
   let down_from = up_to
@@ -287,7 +286,7 @@ let trip_l_high_mv = 1000*trip[2]
 let trip_h_high_mv = 1000*trip[3]
 
 * before trim: the trip point less the trim, (code - 31.5) steps once SHORT is open, with each
-* comparator's step measured at 3.5 V over the probe's move of 16 codes
+* comparator's step measured at 3.5 V over the probe's move of 4 codes
 let step_l = (trip[4] - trip[2])/(move_l + (move_l eq 0))
 let step_h = (trip[5] - trip[3])/(move_h + (move_h eq 0))
 let step_l_mv = 1000*step_l

@@ -1,5 +1,5 @@
 cold_hold: rail held at 1.5 V for 1 ms before its ramp, then a second calibration after a host reset
-.param t_reset=5u t_hold=1m t_slow={t_hold} t_again=1.14m n_clock=240
+.param t_reset=5u t_hold=1m t_slow={t_hold} t_again=1.14m
 .include cells/illas_analog.spice
 .include benches/bank.inc
 .include benches/host.inc

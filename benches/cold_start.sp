@@ -1,5 +1,5 @@
 cold_start: rail ramp to calibrated, valid outputs with a 1 MHz clock
-.param t_reset=5u t_slow=0 t_again=1 n_clock=120
+.param t_reset=5u t_slow=0 t_again=1
 .include cells/illas_analog.spice
 .include benches/bank.inc
 .include benches/host.inc

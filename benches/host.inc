@@ -2,19 +2,45 @@
 
 * logic supply, power-on reset, and a 1 MHz clock with 5 ns edges that runs out of reset while READY
 * and PD are both low, as the host gates it
-* the host offers n_clock cycles after reset, because every edge of a free-running source is a
-* breakpoint that restarts the time step, also while the clock is gated off
+* the clock is a gated digital ring behind a bridge, so that a gated clock has no edges at all,
+* where a gated pulse source keeps its corners as breakpoints
 .subckt host_drive vddd rst_n clk ready pd vddd_level=1.2 t_supply=5u t_reset=20u t_slow=0
-+ n_clock=120 t_again=1
++ t_again=1
 vsupply vddd 0 pwl(0 0 {t_supply} 0 {t_supply+10u} {vddd_level})
 * a second reset pulse of 2 us at t_again
 vreset rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+10n} {vddd_level} {t_again} {vddd_level} {t_again+10n} 0
 + {t_again+2u} 0 {t_again+2.01u} {vddd_level})
-vclock raw 0 pulse(0 {vddd_level} {(t_reset > t_slow ? t_reset : t_slow) + 1u} 5n 5n 495n 1u {n_clock})
 
-* 50 kHz before t_slow, for long waits
-vslow slow 0 pulse(0 {vddd_level} 1u 5n 5n 9.995u 20u {floor(t_slow/20u) + 1})
-bclock clk 0 v = (time < {t_slow} ? v(slow) : v(raw)) * (v(ready) < {vddd_level/2} && v(pd) < {vddd_level/2} && v(rst_n) > {vddd_level/2} ? 1 : 0)
+* gate: out of reset, READY and PD low
+.model host_in adc_bridge in_low={vddd_level/2} in_high={vddd_level/2}
+.model host_gate d_and
+.model host_idle d_nor
+.model host_not d_inverter
+vslow_plan slow_plan 0 pwl(0 {vddd_level} {t_slow} {vddd_level} {t_slow+1n} 0)
+asense [ready pd rst_n slow_plan] [ready_d pd_d rst_d slow_d] host_in
+aidle [ready_d pd_d] idle_n host_idle
+arun [idle_n rst_d] run host_gate
+
+* 50 kHz before t_slow, for long waits, then 1 MHz
+.model half_fast d_nand rise_delay=500n fall_delay=500n
+.model half_slow d_nand rise_delay=10u fall_delay=10u
+ainv_slow slow_d fast_d host_not
+arun_fast [run fast_d] run_fast host_gate
+arun_slow [run slow_d] run_slow host_gate
+aring_fast [run_fast ring_fast] ring_fast half_fast
+aring_slow [run_slow ring_slow] ring_slow half_slow
+ainv_fast ring_fast ring_fast_n host_not
+ainv_ring_slow ring_slow ring_slow_n host_not
+atick_fast [run_fast ring_fast_n] tick_fast host_gate
+atick_slow [run_slow ring_slow_n] tick_slow host_gate
+.model host_or d_or
+atick [tick_fast tick_slow] tick host_or
+
+.model host_out dac_bridge out_low=0 out_high={vddd_level} t_rise=5n t_fall=5n
+aclock [tick] [clk] host_out
+
+* the decks feed clk to the logic's bridge through 1 kohm and no capacitance, since 5 fF there
+* collapsed the step after every edge (note on the host clock breakpoints)
 .ends host_drive
 
 * harvester and load of the host, the load switched on and the harvester off once the bank first

@@ -8,8 +8,10 @@
 * the logic as x. The shim hands over every input change of a time step at once, so an
 * asynchronous input that is x on the same step as a clock edge puts x into the cell flops,
 * where it spreads through the state. A clock through the band counts as two rising edges.
-.model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
-.model clock_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
+* 1 ps input delay instead of the default 1 ns, because Icarus cannot step back. When an
+* output makes d_cosim cut a step, the retried step must not end before the input that caused it.
+.model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p
+.model clock_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p
 .model logic_out dac_bridge out_low=0 out_high=1 t_rise=5n t_fall=5n
 
 abridge_clock [clk] [d_clk] clock_in

@@ -1,5 +1,5 @@
 * whole monitor on a stiff rail with the switch gate loads, shared by the shorter decks
-* the deck drives rail_s, bot_s and pd_s and sets t_reset, t_slow, t_again and n_clock
+* the deck drives rail_s, bot_s and pd_s and sets t_reset, t_slow and t_again
 
 rrail rail_s vdd 1
 crail vdd 0 100n
@@ -8,13 +8,12 @@ cbot bot 0 1u
 
 xload vdd 0 g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b gate_load
 
-xhost vddd_s rst_n_s clk_s ready pd host_drive vddd_level={vddd} t_supply=0 t_reset={t_reset} t_slow={t_slow} n_clock={n_clock}
+xhost vddd_s rst_n_s clk_s ready pd host_drive vddd_level={vddd} t_supply=0 t_reset={t_reset} t_slow={t_slow}
 + t_again={t_again}
 rvddd vddd_s vddd 1
 cvddd vddd 0 100n
 rrst rst_n_s rst_n 1k
 rclk clk_s clk 1k
-cclk clk 0 5f
 rpd pd_s pd 1k
 
 xdut vdd 0 vddd bot pd short_d fast_d hold_d tl5_d tl4_d tl3_d tl2_d tl1_d tl0_d

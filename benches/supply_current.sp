@@ -1,5 +1,5 @@
 supply_current: current from the rail and the bottom cell after calibration, and in power-down
-.param t_reset=5u t_slow=0 t_again=1 n_clock=120
+.param t_reset=5u t_slow=0 t_again=1
 .include cells/illas_analog.spice
 .include benches/bank.inc
 .include benches/host.inc

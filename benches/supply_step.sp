@@ -1,5 +1,5 @@
 supply_step: rail steps 1.75 V to 3.5 V and back with each input held beyond its trip point
-.param t_reset=5u t_slow=0 t_again=1 n_clock=120
+.param t_reset=5u t_slow=0 t_again=1
 .include cells/illas_analog.spice
 .include benches/bank.inc
 .include benches/host.inc

@@ -22,8 +22,6 @@ vpd pd_s 0 0
 rpd pd_s pd 1k
 cvddd vddd 0 100n
 
-cclk clk 0 5f
-
 * the charge tolerance and xtrtol as in benches/monitor_body.inc and the logic-free system decks;
 * without them the run stops at the rail detector's trip near 1.38 V
 * the 150 ns step limit of the tran line for the reason given in benches/monitor_body.inc

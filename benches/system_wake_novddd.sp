@@ -37,8 +37,6 @@ rpd pd_s pd 1k
 vclock raw 0 pulse(0 {vddd} {t_reset+1u} 5n 5n 495n 1u {floor((t_pd - t_reset)/1u) - 1})
 bclock clk_s 0 v = v(raw) * (v(ready) < {vddd/2} && v(pd) < {vddd/2} && v(rst_n) > {vddd/2} ? 1 : 0)
 rclk clk_s clk 1k
-cclk clk 0 5f
-
 xdut vdd 0 vddd bot pd short_d fast_d hold_d tl5_d tl4_d tl3_d tl2_d tl1_d tl0_d
 + th5_d th4_d th3_d th2_d th1_d th0_d a_d b_d analog_ok_d
 + g_s1 g_s2 g_s3 g_p1t g_p1b g_p2t g_p2b g_p3t g_p3b illas_analog

@@ -1,5 +1,5 @@
 wake: power-down released, trim retained, to a valid decision of both comparators
-.param t_reset=5u t_slow=0 t_again=1 n_clock=360
+.param t_reset=5u t_slow=0 t_again=1
 .include cells/illas_analog.spice
 .include benches/bank.inc
 .include benches/host.inc

@@ -105,11 +105,12 @@ xgcap bypass vss cap_cmim w=8u l=8u
 * the driver takes no decision before it, whatever the logic's fast does, because a wake with
 * the filter still charging would put both taps above vref
 xctail ctail vbp vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 4 um by 4 um pair against a tap 2 % (8 mV) below the divider output
-xcref cmirror vref ctail ctail sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xclow check raw_low ctail ctail sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcdiode cmirror cmirror vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcmirror check cmirror vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 8 um by 8 um pair against a tap 2 % (8 mV) below the divider output, and a 4/8 mirror; at
+* 4/4 and 2/4 the offset of one mismatch sample in twenty kept VREF_OK low
+xcref cmirror vref ctail ctail sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xclow check raw_low ctail ctail sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcdiode cmirror cmirror vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcmirror check cmirror vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcclr check pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * the pair's output cannot rise above its tail, so a common-source stage restores the level
 * its load is a copy of the tail current from vbp

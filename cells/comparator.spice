@@ -58,6 +58,11 @@ xupb up second_n vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd
 xupla up_n up vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xuplb up up_n vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xuppd up pd vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* about 0.5 pF on each side stretches the latch's flip to tens of nanoseconds, so that it spans
+* several time steps instead of snapping inside one (note on a comparator decision inside one
+* long step)
+xslowa up vss cap_cmim w=18u l=18u
+xslowb up_n vss cap_cmim w=18u l=18u
 xoutn out up_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoutp out up_n vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -114,45 +119,48 @@ xdref dac_gate dac_gate vss vss sg13_hv_nmos w=16u l=100u ng=32 as=3.19p ad=3.04
 
 * trim dac: each bit's cell goes to mirror to raise the trip point or to first to lower it;
 * t5 arrives inverted, so all-low trims give mid-scale
+* the cells take the kit's non-quasi-static model (rfmode=1), because a 100 um channel fills in
+* microseconds. With the quasi-static model the drain share of its channel charge pumped each
+* cell node to as much as 5.9 V while dac_gate rose after a start, with the cell's switch cut off.
 * a cell of 2^k units is one device of 2^k fingers; the kit's mismatch scales with the total
 * width, so it spreads as the units would in sum
 * bit 0
-xb0u cell0 dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb0u cell0 dac_gate vss vss sg13_hv_nmos rfmode=1 w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb0up mirror t0_c cell0 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb0dn first t0_cn cell0 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 1
-xb1u cell1 dac_gate vss vss sg13_hv_nmos w=1u l=100u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+xb1u cell1 dac_gate vss vss sg13_hv_nmos rfmode=1 w=1u l=100u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 xb1up mirror t1_c cell1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb1dn first t1_cn cell1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 2
-xb2u cell2 dac_gate vss vss sg13_hv_nmos w=2u l=100u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+xb2u cell2 dac_gate vss vss sg13_hv_nmos rfmode=1 w=2u l=100u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
 xb2up mirror t2_c cell2 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb2dn first t2_cn cell2 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 3
-xb3u cell3 dac_gate vss vss sg13_hv_nmos w=4u l=100u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+xb3u cell3 dac_gate vss vss sg13_hv_nmos rfmode=1 w=4u l=100u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
 xb3up mirror t3_c cell3 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb3dn first t3_cn cell3 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 4
-xb4u cell4 dac_gate vss vss sg13_hv_nmos w=8u l=100u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
+xb4u cell4 dac_gate vss vss sg13_hv_nmos rfmode=1 w=8u l=100u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
 xb4up mirror t4_c cell4 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb4dn first t4_cn cell4 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 5
-xb5u cell5 dac_gate vss vss sg13_hv_nmos w=16u l=100u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
+xb5u cell5 dac_gate vss vss sg13_hv_nmos rfmode=1 w=16u l=100u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
 xb5up mirror t5_cn cell5 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb5dn first t5_c cell5 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * half-lsb cell, dumped to the core supply while short is high
-xhalfu cellhalf dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhalfu cellhalf dac_gate vss vss sg13_hv_nmos rfmode=1 w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhalfup mirror short_cn cellhalf vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhalfdump vclamp short_c cellhalf vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fixed cell, one unit on first against the half cell
-xfixu cellfix dac_gate vss vss sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfixu cellfix dac_gate vss vss sg13_hv_nmos rfmode=1 w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfixsw first vclamp cellfix vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends comparator

@@ -74,14 +74,16 @@ xout ramp_n out vdd vss drv_inv
 .ends drv_delay
 
 * bias current timer
-.subckt drv_timer run reset done vdd vss vbp vbpc bias_on
+* the capacitor's bottom plate is floor, vss for a timer that counts from 0 V
+.subckt drv_timer run reset done vdd vss vbp vbpc bias_on floor mirror_w=4u mirror_l=2u side=50u
 xgate run charge_n vdd vss drv_inv
 xsw top charge_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmir mid vbp top vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmir mid vbp top vdd sg13_hv_pmos w={mirror_w} l={mirror_l} as={0.34u*mirror_w} ad={0.34u*mirror_w}
++ ps={2*mirror_w+0.68u} pd={2*mirror_w+0.68u}
 xcas ramp vbpc mid vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 3.8 pF reaches the nmos threshold in about 10 us at the bias current
-xc ramp vss cap_cmim w=50u l=50u
-xrst ramp reset vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 3.8 pF from 0 V reaches the nmos threshold in about 10 us at the bias current
+xc ramp floor cap_cmim w={side} l={side}
+xrst ramp reset floor vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * i0/4 pull-up against a long nmos, so the trip sits near its threshold whatever the rail
 * The detector has no positive feedback on purpose. A snap on the slow ramp let a long time
 * step land across it, and Newton left NaN in every retry. The ramp runs on to the rail,
@@ -138,11 +140,23 @@ xsr0 rail_ok vref_ok ref_ready_n vdd vss drv_nand2
 xsr3 ref_ready_n ref_ready vdd vss drv_inv
 xsr1 ref_ready settled rail_or_settled_n vdd vss drv_nor2
 xsr2 bias_ok_n rail_or_settled_n settle_run vdd vss drv_nor2
-xsettle settle_run bias_ok_n settled vdd vss vbp vbpc pd_a_n drv_timer
+* The capacitor stands on a diode-connected nmos that carries the charging current, so the ramp
+* starts one nmos gate voltage up and counts only the last 0.14 V (slow_cold) to 0.23 V
+* (fast_hot) to the detector's trip. From 0 V it ran 0.71 V and 0.61 V, and the threshold's
+* spread on top of the bias current's gave 16.6 us at slow_cold against 3.3 us at fast_hot.
+* i0/8 into 1.2 pF for about 9 us at slow_cold and 3 us at fast_hot
+xsettle settle_run bias_ok_n settled vdd vss vbp vbpc pd_a_n settle_floor drv_timer
++ mirror_w=2u mirror_l=8u side=28u
+* floor at a twentieth of the detector's current density while the ramp charges, on the
+* detector's length so that their thresholds track, and held by i0/16 between counts so that
+* the ramp does not jump when a count starts
+xfloor settle_floor settle_floor vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u
++ pd=16.68u
+xfloorsrc settle_floor vbp vdd vdd sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xset_n settled settled_n vdd vss drv_inv
 
 * blanking timer, held in reset from a state change to its making edge
-xblank idle moving blank_done vdd vss vbp vbpc pd_a_n drv_timer
+xblank idle moving blank_done vdd vss vbp vbpc pd_a_n vss drv_timer
 
 * first decision, 450 ns after the settle timer, and held until the next power-on
 xrund settled settled_late vdd vss drv_delay

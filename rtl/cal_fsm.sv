@@ -16,10 +16,10 @@ module cal_fsm (
     output logic [5:0] trim_h
 );
 
-  localparam int FastCycles   = 8;
-  localparam int WakeCycles   = 4;
-  localparam int BitCycles    = 6;
-  localparam int SettleCycles = 4;
+  localparam int FastCycles     = 8;
+  localparam int WakeFastCycles = 16;
+  localparam int BitCycles      = 6;
+  localparam int SettleCycles   = 4;
 
   typedef enum logic [2:0] {
     Wait    = 3'd0,
@@ -61,6 +61,19 @@ module cal_fsm (
   wire analog_up = ok_sync[1];
   wire last_bit  = (bit_index == 3'd0);
 
+  // clocks since pd fell
+  // a wake counts FAST and settling from here, alongside the analog blocks' own wait,
+  // rather than from ANALOG_OK
+  logic [4:0] wake_count;
+
+  wire wake_fast = (wake_count < 5'(WakeFastCycles));
+  wire wake_done = (wake_count >= 5'(WakeFastCycles + SettleCycles - 1));
+
+  always_ff @(posedge clk or negedge ok_clear_n) begin
+    if (!ok_clear_n)     wake_count <= '0;
+    else if (!wake_done) wake_count <= wake_count + 5'd1;
+  end
+
   // sequencer and search
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -78,24 +91,30 @@ module cal_fsm (
     end else begin
       case (state)
         Wait: begin
-          state <= Boost;
           count <= '0;
+          if (trim_valid && wake_done) begin
+            state   <= Deciding;
+            ready_q <= 1'b1;
+          end else begin
+            state <= Boost;
+          end
         end
 
         Boost: begin
           count <= count + 4'd1;
 
-          // on a wake the driver's settle timer has already run with FAST high
-          if (count == 4'(trim_valid ? WakeCycles - 1 : FastCycles - 1)) begin
+          if (trim_valid) begin
             count <= '0;
-            if (trim_valid) begin
-              state <= Settle;
-            end else begin
-              state      <= Search;
-              bit_index  <= 3'd5;
-              code_l     <= 6'b100000;
-              code_h     <= 6'b100000;
+            if (wake_done) begin
+              state   <= Deciding;
+              ready_q <= 1'b1;
             end
+          end else if (count == 4'(FastCycles - 1)) begin
+            count      <= '0;
+            state      <= Search;
+            bit_index  <= 3'd5;
+            code_l     <= 6'b100000;
+            code_h     <= 6'b100000;
           end
         end
 
@@ -143,13 +162,8 @@ module cal_fsm (
     hold     = 1'b0;
 
     case (state)
-      Wait: begin
-        fast     = 1'b1;
-        short_en = !trim_valid;
-        hold     = !trim_valid;
-      end
-      Boost: begin
-        fast     = 1'b1;
+      Wait, Boost: begin
+        fast     = !trim_valid || wake_fast;
         short_en = !trim_valid;
         hold     = !trim_valid;
       end

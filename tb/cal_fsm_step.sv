@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // calibration logic for the offset bench, with a trim-step probe: the first clock edge that
-// arrives while READY is high flips bit 4 of both codes, so each trip point moves by 16 steps
+// arrives while READY is high flips bit 2 of both codes, so each trip point moves by 4 steps
 // and the bench measures its own step
 module cal_fsm_step (
     input  logic [5:0]  inputs,
@@ -22,7 +22,7 @@ module cal_fsm_step (
     else if (plain[14]) moved <= 1'b1;
   end
 
-  wire [5:0] probe = {1'b0, moved, 4'b0000};
+  wire [5:0] probe = {3'b000, moved, 2'b00};
 
   assign outputs = plain ^ {6'b0, probe, probe};
 

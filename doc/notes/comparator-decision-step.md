@@ -37,6 +37,30 @@ at tt with 0 errors (45,159 accepted points, 957 s of CPU, scratch run); with 75
 gave figures at slow_cold, where 200 ns and 100 ns still stopped at a decision. A limit is no
 proof: a decision that is faster still, or a corner where the gain is higher, can need less.
 
+That limit failed again once the host clock changed (no capacitance on the clock line, a gated
+ring): the system deck at tt stopped at 3.934 ms with 150 ns steps. Waveforms saved from
+3.85 ms (scratch run) show comparator L's `second` falling 1.31 V, 1.27 V, 1.23 V, 1.17 V,
+1.05 V, 0.83 V on steps of 89 ns to 133 ns, so the step control had not seen the decision
+coming, and the next step had to carry the restoring latch (`up`, `up_n`) through its flip, the
+output inverter and the driver's input stage at once. `itl4=100` stopped at the same instant.
+A 100 ns limit ran to its end (55,911 points, 0 errors), and so did the 150 ns limit with
+0.5 pF on each latch node (42,362 points, 0 errors), which stretches the flip to tens of
+nanoseconds, much less than the microsecond decisions the monitor needs. The comparator now
+carries two 18 x 18 um cmim capacitors there. With them a 300 ns limit still stopped at
+1.64 ms and a 1 us limit at 82.9 us, so the decks keep 150 ns.
+
+With the latch capacitors, the non-quasi-static DAC cells (note on the trim DAC cells at
+start-up) and the larger VREF_OK check, the same tt deck stopped once more at 3.934 ms with the
+default sparse solver, and ran to its end with KLU (42,102 points, 0 errors), as did the
+fast_hot and slow_cold decks (1 error each, the rail's excursions). The signoff options now
+select KLU, which also halves the factoring time. About 30 fF on `second` was tried next: tt
+passed, but slow_cold stopped at 4.078 ms near the bottom of SP, so it was dropped. The
+decision's onset is exponential, and ngspice's step control grows the step as `second`
+accelerates (90 ns, 108 ns, 141 ns in the stop above), so which run reaches its end still
+depends on the solver's rounding. A comparator whose gain stage starts its fall more gently,
+or a decision that the bench steps through deliberately, is the lasting cure, and neither is
+built.
+
 The rail comparator's `low` node and the band-gap detector's `absent` node in the bias have
 only current-source loads, like the driver's detectors. Both now carry 100 fF: with 150 ns
 steps system_vc18 stopped at 36.1 us on the RAIL_OK trip, where `cb` rose 70 mV a step and

@@ -7,6 +7,10 @@ the ramp reaches the threshold of an NMOS whose drain has a weak PMOS pull-up (0
 the ramp). The trip point therefore follows the NMOS threshold rather than the rail, and both
 timers run about 10 us at either end of the rail.
 
+The settle timer now counts from the gate voltage of a diode-connected NMOS rather than from
+0 V, at i0/8 into 1.2 pF, and its floor draws i0/16 whenever the bias is on (note on the wake
+time). The blanking timer is as described here.
+
 ## Failure
 
 In the first netlist the mirror kept charging after the trip, and the ramp crawled from the NMOS

@@ -19,11 +19,11 @@ The counts were cut to what the analog blocks need:
 | FastCycles | 16 | 8 | the logic already holds FAST while it waits for ANALOG_OK, which includes the driver's 10 us settle timer with the filter bypassed |
 | BitCycles | 8 | 6 | two clocks of synchroniser leave four for the comparator and DAC to settle after each trial bit |
 | SettleCycles | 8 | 4 | the taps settle within 0.1 us once SHORT opens |
-| WakeCycles | 16 | 4 | on a wake the driver's settle timer has run with FAST high before ANALOG_OK rises |
+| WakeFastCycles | 16 | 16 | on a wake FAST is counted from the first clock after PD falls, alongside the analog blocks' wait, and READY follows 4 clocks later or 3 clocks after ANALOG_OK, whichever is later |
 
-A calibration now takes 51 clocks after ANALOG_OK, and a wake 11 clocks after ANALOG_OK
-(Icarus run of rtl/cal_fsm.sv with a comparator model of known offset). The host's clock in the
-benches runs only out of reset and while READY and PD are low.
+A calibration now takes 51 clocks after ANALOG_OK (Icarus run of rtl/cal_fsm.sv with a
+comparator model of known offset), and the note on the wake time gives a wake's counts. The
+host's clock in the benches runs only out of reset and while READY and PD are low.
 
 ## Power-down with the clock stopped
 
