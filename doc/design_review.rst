@@ -60,8 +60,9 @@ Findings of the plan review
      - serious
      - RAIL_OK and BIAS_OK form ANALOG_OK, which the logic waits for.
      - ``cold_hold`` holds the rail at 1.5 V for 1 ms, then compares the codes with a second
-       search after a host reset (own rows ``slow_ramp_wait`` and ``slow_ramp_codes``). It has
-       not completed a run: it stops at 22.1 us at tt (pending).
+       search after a host reset (own rows ``slow_ramp_wait`` and ``slow_ramp_codes``), met at
+       tt in CI once the DAC cells took the non-quasi-static model (note on the trim DAC cells
+       at start-up).
    * - R6
      - A start into a charged bank, or A low with B high, forced AS until READY, so the rail
        could reach 7.2 V. HOLD froze the bank for good without CLK or VDDD.
@@ -177,8 +178,8 @@ Cases of the second reading
 Findings of the first-circuit review
 ------------------------------------
 
-In the two tables below, CI is ``.ci/run`` on a clean clone of commit e864bd6 (signoff run on
-both configurations), as in the README's results; the CI run of e928eaf gave the same figures.
+In the two tables below, CI is ``.ci/run`` on a clean clone of commit f6d9237 (signoff run on
+both configurations), as in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -201,16 +202,16 @@ both configurations), as in the README's results; the CI run of e928eaf gave the
      - fatal
      - A logic-supply detector that needs no bias.
      - ``startup`` (own row ``logic_supply_loss``) at every corner in CI. ``system_wake_novddd``
-       at tt in CI: 0 errors, PD low in the rail domain 26.9 us after VDDD was lost.
+       at tt in CI: 0 errors, ANALOG_OK in the rail domain 25.0 us after VDDD was lost.
    * - F3
      - The trim span reached +47.1 mV at tt and +45.9 mV at slow_cold, and the raw offset was
        computed from the design step.
      - serious
      - A larger DAC step, and the raw offset from the step measured in each sample.
      - ``comparator`` (own rows ``trim_span_pos`` and ``trim_span_neg``) at every corner in CI,
-       50.65 mV at least (slow_cold). ``cal_offset`` prints the raw offset from the step
-       measured in each sample; with mismatch those steps spread from 1.328 mV to 1.982 mV,
-       so the span of the smallest is 41.8 mV (own pending row ``trim_step_spread``).
+       50.78 mV at least (slow_cold). ``cal_offset`` prints the raw offset from the step
+       measured in each sample; with mismatch those steps spread from 1.360 mV to 2.160 mV,
+       so the span of the smallest is 42.8 mV (own pending row ``trim_step_spread``).
    * - F4
      - At code 8 with 5 mV of overdrive the falling rail step gave a 0.5 us false output, as the
        bias lines dipped while the DAC current held.
@@ -221,9 +222,9 @@ both configurations), as in the README's results; the CI run of e928eaf gave the
      - The calibration bench took 8.1 min a sample and could not give its rows in CI.
      - serious
      - A calibration bench without the driver, bank or gate loads.
-     - ``cal_offset`` in CI: 16 of 20 samples at tt, 11 of 20 at slow_cold and 16 of 20 at
-       fast_hot gave figures, worst 1.309 mV, 154 s to 190 s a run; the other samples are
-       listed in pending with their causes.
+     - ``cal_offset`` in CI: 20 of 20 samples at tt and fast_hot and 15 of 20 at slow_cold gave
+       figures, worst 1.396 mV, 147 s to 174 s a run on average; the five slow_cold samples
+       never raised READY, as RAIL_OK stays low at 1.7 V where VBG is highest (pending).
    * - F6
      - nonoverlap printed four flags with no row, and supply_current gave currents without
        checking READY or the end of the run.
@@ -248,8 +249,9 @@ both configurations), as in the README's results; the CI run of e928eaf gave the
        Newton at clock edges.
      - serious
      - The mapped gate netlist in Icarus through d_cosim in every bench.
-     - Every bench uses benches/logic.inc. ``function_typ`` met in CI with 0 errors (873 s of
-       CPU), after the 150 ns step limit (note on a comparator decision inside one long step).
+     - Every bench uses benches/logic.inc. ``function_typ`` met in CI with 0 errors (776 s of
+       CPU), with the 150 ns step limit, the comparator's latch capacitors and KLU (note on a
+       comparator decision inside one long step).
    * - F10
      - The scaled bank's rail capacitor shares charge at every move, which leaves the bottom cell
        55 mV to 141 mV from the threshold that it crossed, so the system run never shows the
@@ -263,8 +265,9 @@ both configurations), as in the README's results; the CI run of e928eaf gave the
      - Moves that converge at the default truncation tolerance, and fewer devices.
      - Not met. The timers and delays lost their snaps, but a move still costs about 1,700
        points, the whole-monitor decks still need ``chgtol=1e-16``, and a comparator decision
-       needs a step limit of 150 ns or 75 ns (notes on the driver's convergence and on a
-       comparator decision inside one long step, README run times).
+       needs a step limit of 150 ns or 75 ns, and even then the system run at tt reached its
+       end only with KLU (notes on the driver's convergence and on a comparator decision
+       inside one long step, own pending row ``system_step_limit``, README run times).
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -305,5 +308,5 @@ Findings of the review of the changed plan
      - serious
      - Calibration bench without the driver, bank or pump, and every bench timed at tt and
        slow_cold.
-     - The README's run-time table, from the CI run. CI took 54.1 minutes on 8 cores and does
+     - The README's run-time table, from the CI run. CI took 51 minutes on 8 cores and does
        not fit 30 minutes yet.

@@ -45,36 +45,39 @@ with the harvester dark leaves the monitor off with every switch open (system_da
 ## Results
 
 Every figure below is from the schematic; no block is drawn yet. "CI run" is `.ci/run` on a
-clean clone of commit e864bd6 with ../shared beside it and an empty HOME (signoff run on both
-configurations; 54.1 minutes of wall time and 398 minutes of CPU on 8 cores). It gave the same
-figures as the CI run of e928eaf, the last commit that changed a bench or a cell. Figures at the
-typical corner name no corner. Rows not yet met, and rows whose bench has not completed a run, stand in
-signoff/pending with the reason for each.
+clean clone of commit f6d9237 with ../shared beside it and an empty HOME (signoff run on both
+configurations; 51 minutes of wall time and about 354 minutes of CPU on 8 cores). Figures at
+the typical corner name no corner. Rows not yet met, and rows whose bench has not given a figure
+for every run, stand in signoff/pending with the reason for each.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | function_typ (system.errors) | 0 | 0: four moves, rail 1.701 V to 3.583 V | CI run |
-| function_corners | 0 | 0 at tt; 1 at fast_hot, where the rail reaches 3.632 V before the first move; slow_cold stops at 93.3 us (pending) | CI run |
-| function_precharged_1v0 (own) | 0 | 2: the rail reaches 3.779 V before the first move (pending) | CI run |
+| function_corners | 0 | 0 at tt; 1 at fast_hot, where the rail reaches 3.633 V before the first move; 1 at slow_cold, where the rail falls to 1.685 V at the bottom of SP (pending) | CI run |
+| function_precharged_1v0 (own) | 0 | 2: the rail reaches 3.776 V before the first move, and that move counts as wrong (pending) | CI run |
 | function_precharged_1v8, function_no_logic_supply (own) | 0 | 0, 0 | CI run |
-| no_logic_supply_wake, no_logic_supply_wake_time (own) | 0, 100 us | 0, 26.9 us | CI run |
+| no_logic_supply_wake, no_logic_supply_wake_time (own) | 0, 100 us | 0, 25.0 us | CI run |
 | logic_supply_loss (own) | 50 us | 29.8 us at most (slow_cold), 5.6 us at least (fast_hot) | CI run |
 | dark_bank_switches, dark_bank_stress (own) | 0, 3.6 V | 0, 1.786 V; the rail stays near 1.3 V and the monitor off | CI run |
-| offset_cal (cal_offset) | 2.5 mV | worst 1.297 mV (tt, 16 of 20 samples), 1.062 mV (slow_cold, 11 of 20), 1.309 mV (fast_hot, 16 of 20); the other 17 samples gave no figure (pending) | CI run |
-| offset_raw (stretch) | 48 mV | worst 4.38 mV (tt), 2.64 mV (slow_cold), 4.41 mV (fast_hot) over the same samples, each from its own measured step | CI run |
-| trim_span_pos, trim_span_neg (own) | 48 mV | 50.65 mV and 52.30 mV at slow_cold, the smallest of the three corners | CI run |
+| offset_cal (cal_offset) | 2.5 mV | worst 1.396 mV (tt, 20 of 20 samples), 1.229 mV (slow_cold, 15 of 20), 1.208 mV (fast_hot, 20 of 20); slow_cold samples 2, 5, 9, 10 and 16 never raised READY (pending) | CI run |
+| offset_raw (stretch) | 48 mV | worst 4.32 mV (tt), 4.18 mV (slow_cold), 4.36 mV (fast_hot) over the same samples, each from its own measured step | CI run |
+| trim_span_pos, trim_span_neg (own) | 48 mV | 50.78 mV and 52.32 mV at slow_cold, the smallest of the three corners | CI run |
 | step_immunity, step_immunity_5mv | 0 | 0 at every corner, 0 at 5 mV at tt | CI run |
-| cold_start, cold_start_outputs | 200 us, 0 | 61.0 us (fast_hot) to 93.0 us (slow_cold), 0 | CI run |
-| wake, wake_outputs | 30 us, 0 | 24.0 us at tt, 43.0 us at slow_cold; fast_hot voided by a d_cosim time reversal (pending) | CI run |
-| slow_ramp_wait, slow_ramp_codes (own) | 0 | no figure: stop at 22.1 us with the rail held at 1.5 V (pending) | CI run |
+| cold_start, cold_start_outputs | 200 us, 0 | 65.5 us (fast_hot) to 84.5 us (slow_cold), 0 | CI run |
+| wake, wake_outputs | 30 us, 0 | 19.5 us at tt and fast_hot, 27.5 us at slow_cold, 0 | CI run |
+| slow_ramp_wait, slow_ramp_codes (own) | 0 | 0, 0 | CI run |
 | nonoverlap_min, nonoverlap_max | 200 ns to 1000 ns | 388.6 ns (fast_hot, 3.6 V) to 582.5 ns (slow_cold, 1.7 V) over the six runs | CI run |
 | poweron_off, blanking, illegal_decision, pd_in_move (own) | 1, 1, 0, 0 | 1, 1, 0, 0 in all six nonoverlap runs | CI run |
 | ref_drift (tc_ppm) | 60 ppm/C | 4.49 at most (tt, 3.6 V) | CI run |
-| ref_stability (pm_deg) | 45 deg | 70.5 at least (tt) | CI run |
-| ref_psrr (stretch) | 40 dB | 70.5 (fast_hot) to 74.0 | CI run |
+| ref_stability (pm_deg) | 45 deg | 66.6 at least (slow_cold) | CI run |
+| ref_psrr (stretch) | 40 dB | 68.2 (fast_hot) to 71.7 | CI run |
 | bias_startup, ref_startup | 1 | 1, 1 at every corner | CI run |
-| active_current | 20 uA | 9.44 uA at tt and 3.6 V (12.9 uA at fast_hot) | CI run |
-| pd_current (stretch) | 50 nA | 30.6 nA at fast_hot; the previous CI run, before the 1e12 shunt and the bias's new capacitors, gave 23.6 nA, and the difference is not traced | CI run |
+| active_current | 20 uA | 9.46 uA at tt and 3.6 V | CI run |
+| pd_current (stretch) | 50 nA | 30.7 nA at fast_hot | CI run |
+
+The ref_loop bench at slow_cold finds its operating point only through ngspice's gmin stepping
+and transient fallback, and signoff notes that a node may then be unsettled; its phase margin
+is taken as printed.
 
 The system decks' 100 nF rail capacitor is 40 % of the scaled bank's series stack, so each
 move shares charge and leaves the bottom cell 55 mV to 141 mV from the threshold that it
@@ -90,7 +93,7 @@ On a fresh machine with the kit in `$PDK_ROOT` (default /opt/pdk):
 
 `make logic` maps rtl/cal_fsm.sv to sg13g2_stdcell with Yosys and compiles the netlist with the
 kit's cell models for d_cosim. `make typ` runs the `system` bench at the typical corner; it runs
-to its end in about 15 minutes of CPU (877 s and 957 s in two scratch runs), three times the
+to its end in about 13 minutes of CPU (776 s in the CI run), about two and a half times the
 5-minute aim. `make test` builds everything from source and
 runs `signoff run` whole on signoff/illas.toml and signoff/comparator.toml. The targets
 `corners`, `mc`, `core`, `model`, `bank`, `cal` and `datasheet` are not built yet. They stop
@@ -111,13 +114,16 @@ Tools used: Yosys (with read_slang), Icarus Verilog, ngspice 45 with the kit's O
 Python 3 with pytest, and signoff. .ci/run installs make, Python and pytest where missing and
 fails when any of the others is absent.
 
-The options of signoff/illas.toml are `reltol=1e-4 method=gear rshunt=1e12`. The whole-monitor
-decks add `chgtol=1e-16 xtrtol=7` and a step limit: 150 ns in the system decks, the monitor
-decks and the comparator bench, 75 ns in cal_offset and supply_step, and 40 ns in nonoverlap;
-the reason for each stands beside it in the deck. The kit's MOS models have no Newton limiting
-and ngspice retries a failed time point from its last iterate, so a long step across a fast
-event, such as a comparator's decision, ends a run (notes on the driver's convergence and on a
-comparator decision inside one long step).
+The options of signoff/illas.toml are `reltol=1e-4 method=gear rshunt=1e12 klu`. The
+whole-monitor decks add `chgtol=1e-16 xtrtol=7` and a step limit: 150 ns in the system decks,
+the monitor decks and the comparator bench, 75 ns in cal_offset and supply_step, and 40 ns in
+nonoverlap; the reason for each stands beside it in the deck. The kit's MOS models have no
+Newton limiting and ngspice retries a failed time point from its last iterate, so a long step
+across a fast event, such as a comparator's decision, ends a run. The comparator's restoring
+latch carries 0.5 pF on each side so that its flip spans several steps, yet the system deck at
+tt still stopped at a decision with the sparse solver and ran to its end with KLU, so the
+whole-monitor runs still depend on the solver's rounding (notes on the driver's convergence
+and on a comparator decision inside one long step, own pending row `system_step_limit`).
 
 The CI run named above ended in SIGNOFF OPEN on both configurations, with the lock check
 passed (2 of 2 locked files unchanged).
@@ -125,29 +131,29 @@ passed (2 of 2 locked files unchanged).
 ## Bench run times
 
 CPU seconds of one single-threaded ngspice run ("Total analysis time") and accepted time points,
-in the CI run of e928eaf, with eight runs at a time on 8 cores. In the run of e864bd6 the same
-runs took from 10 % less (system at fast_hot) to 38 % more (nonoverlap at tt, 3.6 V), as the
-runs shared the machine differently.
+in the CI run of f6d9237, with eight runs at a time on 8 cores. The same deck's CPU time varies
+by up to 40 % with the load that it shares the machine with, so the points are the figure to
+compare.
 
 | Bench | Runs | CPU (s) | Points | Note |
 |---|---|---|---|---|
-| cal_offset | 20 samples at each corner | 190 mean at tt (212 most), 154 at slow_cold, 169 at fast_hot | 17,674 (tt sample 1) | 75 ns step limit; target 90 s a sample |
-| system | tt, fast_hot | 873, 850 | 45,118, 44,741 | 150 ns step limit; target 300 s; slow_cold stops at 93.3 us after 107 s |
-| system_vc1, system_vc18, system_novddd | tt | 808, 598, 698 | 42,835, 30,480, 38,140 | |
-| system_wake_novddd | tt | 425 | 15,568 | |
-| system_dark | tt | 18 | 641 | |
-| supply_step | tt, slow_cold, fast_hot | 579, 637, 628 | | 75 ns step limit |
-| wake | tt, slow_cold, fast_hot | 569, 558, 537 | | 150 ns step limit |
-| cold_start | tt, slow_cold, fast_hot | 312, 303, 283 | | |
-| supply_current | tt at 3.6 V, fast_hot | 470, 404 | | |
-| nonoverlap | six runs | 305 to 385 | | 40 ns step argument |
-| comparator | tt, slow_cold, fast_hot | 101, 100, 96 | 21,341, 20,689, 21,035 | one transient over 12 codes |
-| startup | tt, slow_cold, fast_hot | 27, 25, 29 | | |
-| cold_hold | tt | 106 to its stop at 22.1 us | 2,543 | |
+| cal_offset | 20 samples at each corner | 164 mean at tt (187 most), 147 at slow_cold, 174 at fast_hot | 9,444 to 16,727 | 75 ns step limit; target 90 s a sample |
+| system | tt, slow_cold, fast_hot | 776, 834, 773 | 42,102, 42,958, 41,546 | 150 ns step limit; target 300 s |
+| system_vc1, system_vc18, system_novddd | tt | 748, 563, 673 | 39,514, 30,353, 38,288 | |
+| system_wake_novddd | tt | 388 | 14,486 | |
+| system_dark | tt | 19 | 677 | |
+| supply_step | tt, slow_cold, fast_hot | 486, 489, 449 | 23,162, 23,104, 22,279 | 75 ns step limit |
+| wake | tt, slow_cold, fast_hot | 400, 351, 353 | 16,133, 15,347, 14,764 | 150 ns step limit |
+| cold_start | tt, slow_cold, fast_hot | 203, 205, 193 | 8,851, 8,777, 8,086 | |
+| cold_hold | tt | 411 | 18,778 | |
+| supply_current | tt at 3.6 V, fast_hot | 381, 343 | 14,970, 13,571 | |
+| nonoverlap | six runs | 305 to 385 | 22,167 to 27,443 | 40 ns step argument |
+| comparator | tt, slow_cold, fast_hot | 114, 115, 111 | 23,412, 22,384, 22,853 | one transient over 12 codes |
+| startup | tt, slow_cold, fast_hot | 38, 38, 31 | 6,172, 5,857, 6,176 | |
 
-The whole CI took 54.1 minutes of wall time and 398 minutes of CPU, over the 30-minute target
-(51.6 and 377 in the CI run of e928eaf).
-cal_offset's 60 runs take about 170 CPU-minutes, and each system-level run takes about three
-times its 5-minute target, as the 150 ns step limit and the moves' 1,700 points a move set the
-count of points. The shunt of signoff/illas.toml cut the slow_cold runs most: nonoverlap took
-305 s to 385 s against 559 s to 1,317 s in the CI run before it.
+The whole CI took 51 minutes of wall time and about 354 minutes of CPU, over the 30-minute
+target (54.1 and 398 in the CI run of e864bd6). The host clock that has no edges while it is
+gated, and a clock line without capacitance, took about a third of the points from wake and
+cold_start, and KLU took about a fifth of the CPU from each system run. cal_offset's 60 runs
+still take about 160 CPU-minutes, and system_vc1 started 34 minutes into the run, so its last
+13 minutes ran alone.

@@ -267,3 +267,11 @@ same scratch run, tt sample 1, equal figures). At the CI run's cost of a point l
 saving, about 9.5 ms, a run takes about 145 s. The start-up and the calibration alone take about
 80 s, so the 90 s target cannot be met by the schedule, only by fewer points at start-up and in
 the calibration cycles or by a cheaper point.
+
+## CI run of the present deck
+
+`.ci/run` on a clean clone of commit f6d9237 (the schedule above, the larger VREF_OK check):
+20 of 20 samples at tt (worst 1.396 mV) and at fast_hot (1.208 mV), and 15 of 20 at slow_cold
+(1.229 mV), 147 s to 174 s of CPU a run on average. The worst raw offsets are 4.32 mV, 4.18 mV
+and 4.36 mV. The steps spread from 1.360 mV to 2.160 mV. Slow_cold samples 2, 5, 9, 10 and 16
+never raised READY, the five with the highest VBG.

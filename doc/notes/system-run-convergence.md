@@ -54,5 +54,7 @@ Each run is about three times the 5-minute target.
 In the CI run of commit e928eaf, which has the hysteresis delay of RAIL_OK as well, system ran
 to its end at tt (0 errors, 873 s) and fast_hot (1 error, the rail at 3.632 V before the first
 move, 850 s), system_vc1, system_vc18, system_novddd and system_wake_novddd at tt with the same
-error counts as in the table, and system at slow_cold stopped at 93.3 us in the start, not yet
-traced.
+error counts as in the table, and system at slow_cold stopped at 93.3 us in the start. That
+stop was the trim DAC cells' charge pump (note on the trim DAC cells at start-up), and in the
+CI run of f6d9237 system at slow_cold ran to its end with 1 error, the rail at 1.685 V at the
+bottom of SP.

@@ -64,13 +64,14 @@ The settle timer now runs 8.8 us at slow_cold, 6.3 us at tt and 3.1 us at fast_h
 RAIL_OK, against 16.6 us at slow_cold and 3.3 us at fast_hot before (scratch copies of the deck
 without the logic). The wake bench gives:
 
-| corner | before (CI run of e864bd6) | now (signoff sim runs) |
-|---|---|---|
-| tt | 24.0 us | 19.0 us |
-| slow_cold | 43.0 us | 27.0 us |
-| fast_hot | voided (16.0 us) | 19.0 us |
+| corner | before (CI run of e864bd6) | signoff sim runs | CI run of f6d9237 |
+|---|---|---|---|
+| tt | 24.0 us | 19.0 us | 19.5 us |
+| slow_cold | 43.0 us | 27.0 us | 27.5 us |
+| fast_hot | voided (16.0 us) | 19.0 us | 19.5 us |
 
-No output was wrong in any run. At tt and fast_hot READY now comes from the logic's 20 clocks,
+No output was wrong in any run. The CI run has the gated host clock, whose first edge comes
+0.5 us later than the pulse source's. At tt and fast_hot READY now comes from the logic's 20 clocks,
 and at slow_cold from ANALOG_OK at 24 us, where RAIL_OK at 16 us leaves 3 us to the limit.
 
 The shorter timer also brings the cold start's READY forward, from 71.0 us to 68.0 us at tt and
