@@ -21,7 +21,7 @@ build/cal_fsm.vvp: build/cal_fsm.v tb/cal_fsm_cosim.sv
 	iverilog -g2012 -o $@ -s cal_fsm_cosim tb/cal_fsm_cosim.sv build/cal_fsm.v \
 	  $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v 2> build/cosim.log
 
-# the offset bench's own wrapper, which moves both codes by 16 after calibration
+# the offset bench's own wrapper, which moves both codes by 4 after calibration
 build/cal_fsm_step.vvp: build/cal_fsm.v tb/cal_fsm_step.sv tb/cal_fsm_cosim.sv
 	iverilog -g2012 -o $@ -s cal_fsm_step tb/cal_fsm_step.sv tb/cal_fsm_cosim.sv build/cal_fsm.v \
 	  $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v 2> build/cosim_step.log

@@ -1,6 +1,6 @@
 * whole-monitor run shared by the system decks; vc0, vddd_host and t_stop come from the deck
 
-* bank at rest, every cell at a quarter of the corner's rail, rail capacitor empty
+* bank at rest, every cell at vc0, rail capacitor empty
 * the 100 nF rail capacitor is 40 % of the series stack, so each move shares charge and leaves
 * the bottom cell 55 to 141 mV away from the threshold it crossed; the margin right after a move
 * is shown by supply_step at 5 mV, not here

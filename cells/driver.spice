@@ -89,11 +89,18 @@ xrst ramp reset floor vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u p
 * step land across it, and Newton left NaN in every retry. The ramp runs on to the rail,
 * which turns the pull-up off.
 xdref pref vbp vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* full pull-up while the bias is off, so an unfinished count holds until the bias returns
+* while the bias is off the detector holds det high with its foot open, so an unfinished count
+* holds until the bias returns and a ramp frozen between the two thresholds draws no current
+* full pull-up of pref, which would otherwise float
 xdoff pref bias_on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* det itself, for a ramp frozen above vdd - |vtp|, where xdp is off
+xdoffd det bias_on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdrst det run vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdp det ramp pref vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdn det ramp vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn det ramp dfoot vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* foot, open while the bias is off; 2/0.45 um, a few percent of xdn's resistance, so the trip
+* barely moves
+xdfoot dfoot bias_on vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * det has only current-source loads, so it is given 100 fF and slews over about a
 * microsecond, which the step control follows. With 5 fF it crossed the rail inside one long
 * step and Newton diverged.

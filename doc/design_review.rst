@@ -268,6 +268,18 @@ both configurations), as in the README's results.
        needs a step limit of 150 ns or 75 ns, and even then the system run at tt reached its
        end only with KLU (notes on the driver's convergence and on a comparator decision
        inside one long step, own pending row ``system_step_limit``, README run times).
+   * - F12
+     - Cells at 1.2 V: the first decision came from comparators already shorted by the logic,
+       making AS; the rail reached 4.4 V before READY.
+     - fatal
+     - HOLD waits for the synchronised ANALOG_OK; SHORT follows a clock later.
+     - ``start_charged``, every corner, CI.
+   * - F13
+     - PD during the blanking froze its ramp between the detector's thresholds: 2.9 uA in
+       power-down at fast_hot.
+     - minor
+     - The detector's foot opens, and det is pulled high, while the bias is off.
+     - ``pd_after_move``, fast_hot, CI.
 
 Findings of the review of the changed plan
 ------------------------------------------

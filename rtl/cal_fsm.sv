@@ -161,8 +161,16 @@ module cal_fsm (
     fast     = 1'b0;
     hold     = 1'b0;
 
+    // Nothing is shorted or held until ANALOG_OK has passed the synchroniser, because the
+    // driver takes its first decision from the comparators' taps 450 ns after ANALOG_OK rises,
+    // and the synchroniser's output follows at least one clock (1 us) later. HOLD rises with
+    // it and SHORT a clock after, so the driver holds before the comparators' inputs move.
     case (state)
-      Wait, Boost: begin
+      Wait: begin
+        fast = !trim_valid || wake_fast;
+        hold = !trim_valid && analog_up;
+      end
+      Boost: begin
         fast     = !trim_valid || wake_fast;
         short_en = !trim_valid;
         hold     = !trim_valid;

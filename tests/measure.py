@@ -80,14 +80,20 @@ def column(table, name):
     raise TableError(f"no column {name}")
 
 
-def switches_on(table, index):
-    """Names of the gates whose switch is on at one sample, judged at half the rail."""
+# gate drive below which a switch counts as off whatever the rail, for a start whose rail rises
+# from 0 V: below the HV devices' threshold of about 0.6 V no switch conducts
+MIN_DRIVE = 0.5
+
+
+def switches_on(table, index, floor=0.0):
+    """Names of the gates whose switch is on at one sample, judged at half the rail and at
+    least at floor."""
     rail = column(table, "vdd")[index]
     on = set()
     for gate in GATES:
         level = column(table, gate)[index]
         drive = rail - level if gate in PMOS else level
-        if drive > rail / 2:
+        if drive > max(rail / 2, floor):
             on.add(gate)
     return on
 
@@ -201,6 +207,82 @@ def system(table, expected):
     return figures
 
 
+# cell-voltage range in which the bottom cell asks for each state, the hysteresis and the
+# move tolerance included, so that a state is wrong only where no threshold allows it
+ASKED = {
+    "AS": (-math.inf, MOVES[("AS", "SP")] * (1 + MOVE_TOLERANCE)),
+    "SP": (MOVES[("SP", "AS")] * (1 - MOVE_TOLERANCE), MOVES[("SP", "AP")] * (1 + MOVE_TOLERANCE)),
+    "AP": (MOVES[("AP", "SP")] * (1 - MOVE_TOLERANCE), math.inf),
+}
+
+
+def start(table, t_stop):
+    """Figures of a start into a charged bank, from the first decision to the end of the run.
+
+    wrong_states counts each stretch in which the bank sits in a state that the bottom cell
+    does not ask for, overlaps, or has no state for longer than a dead time; rail_excursions
+    counts each stretch of the rail outside 1.7 V to 3.6 V. The run must reach t_stop and
+    READY must rise, or there are no figures.
+    """
+    times = column(table, "time")
+    rail = column(table, "vdd")
+    bottom = column(table, "bot")
+    ready = column(table, "ready")
+    vddd = column(table, "vddd")
+    if times[-1] < t_stop * (1 - 1e-6):
+        raise TableError(f"run ended at {times[-1] * 1e6:.3f} us, before {t_stop * 1e6:.3f} us")
+    t_ready = first_crossing(times, ready, max(vddd) / 2)
+    if t_ready is None:
+        raise TableError("READY never rose")
+    first = next((i for i in range(len(times)) if switches_on(table, i, MIN_DRIVE)), None)
+    if first is None:
+        raise TableError("no switch was made")
+
+    wrong = 0
+    was_wrong = False
+    gap_start = None
+    excursions = 0
+    outside = False
+    low, high = math.inf, -math.inf
+    for index in range(first, len(times)):
+        time = times[index]
+        on = switches_on(table, index, MIN_DRIVE)
+        state = state_of(on)
+        if state is None and not overlapping(on):
+            gap_start = time if gap_start is None else gap_start
+            now = time - gap_start > LONGEST_GAP
+        else:
+            gap_start = None
+            if state is None:
+                now = True
+            else:
+                floor, ceiling = ASKED[state]
+                now = not floor <= bottom[index] <= ceiling
+        if now and not was_wrong:
+            wrong += 1
+        was_wrong = now
+
+        level = rail[index]
+        low, high = min(low, level), max(high, level)
+        now = level < RAIL_MIN or level > RAIL_MAX
+        if now and not outside:
+            excursions += 1
+        outside = now
+
+    # first state that the bank formed: 0 for AS, 1 for SP, 2 for AP, -1 for none
+    formed = (state_of(switches_on(table, i, MIN_DRIVE)) for i in range(first, len(times)))
+    first_state = next((state for state in formed if state), None)
+    return {
+        "t_first_us": times[first] * 1e6,
+        "first_state": list(STATES).index(first_state) if first_state else -1,
+        "t_ready_us": t_ready * 1e6,
+        "wrong_states": wrong,
+        "rail_excursions": excursions,
+        "rail_min_v": low,
+        "rail_max_v": high,
+    }
+
+
 def expected_states(table):
     """Sequence that a deck gives in the .states file beside its table, else the full cycle."""
     path = Path(table).with_suffix(".states")
@@ -215,16 +297,30 @@ def expected_states(table):
     return states
 
 
+USAGE = "usage: measure.py system TABLE [STATE ...] | measure.py start TABLE T_STOP_US"
+
+
 def main(arguments):
-    if len(arguments) < 2 or arguments[0] != "system":
-        print("usage: measure.py system TABLE [STATE ...]", file=sys.stderr)
+    if len(arguments) < 2 or arguments[0] not in ("system", "start"):
+        print(USAGE, file=sys.stderr)
         return 2
     table = Path(arguments[1])
     if not table.is_absolute():
         table = Path(os.environ.get("SIGNOFF_DIR", ".")) / table
     try:
-        expected = arguments[2:] or expected_states(table)
-        figures = system(read_table(table), expected)
+        if arguments[0] == "start":
+            if len(arguments) != 3:
+                print(USAGE, file=sys.stderr)
+                return 2
+            try:
+                t_stop = float(arguments[2]) * 1e-6
+            except ValueError:
+                print(USAGE, file=sys.stderr)
+                return 2
+            figures = start(read_table(table), t_stop)
+        else:
+            expected = arguments[2:] or expected_states(table)
+            figures = system(read_table(table), expected)
     except TableError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -181,3 +181,86 @@ def test_garbled_states_file_fails(tmp_path, text):
     result = run_measure(table)
     assert result.returncode != 0
     assert "errors" not in result.stdout
+
+
+def charged_start(first="SP", level=1.2, rail=2.4, rise=0.05):
+    """A start into cells at `level`: every switch off, then `first` at 60 us, READY at 150 us,
+    and the cells `rise` higher at 180 us."""
+    return [(0.0, 1.0, level, 0.0, None), (60e-6, 1.9, level, 0.0, None), (60.2e-6, rail, level, 0.0, first),
+            (150e-6, rail, level, 1.2, first), (180e-6, rail, level + rise, 1.2, first)]
+
+
+def test_charged_start_in_the_asked_state_has_no_error(tmp_path):
+    figures = measure.start(measure.read_table(write(tmp_path / "t.dat", charged_start())), 180e-6)
+    assert figures["wrong_states"] == 0
+    assert figures["rail_excursions"] == 0
+    assert figures["first_state"] == 1
+    assert figures["t_first_us"] == pytest.approx(60.2)
+    assert figures["t_ready_us"] == pytest.approx(150.0)
+
+
+def test_charged_start_in_all_series_is_counted(tmp_path):
+    # the fault: all-series from the shorted comparators, rail near 4 x 1.2 V, then SP after READY
+    rows = charged_start(first="AS", rail=4.27)
+    rows[3:] = [(150e-6, 4.27, 1.2, 1.2, "AS"), (150.5e-6, 4.0, 1.2, 1.2, None),
+                (151e-6, 2.4, 1.2, 1.2, "SP"), (180e-6, 2.4, 1.25, 1.2, "SP")]
+    figures = measure.start(measure.read_table(write(tmp_path / "t.dat", rows)), 180e-6)
+    assert figures["wrong_states"] == 1
+    assert figures["rail_excursions"] == 1
+    assert figures["rail_max_v"] == pytest.approx(4.27)
+    assert figures["first_state"] == 0
+
+
+@pytest.mark.parametrize("level, first", [(0.80, "AS"), (0.89, "AS"), (0.89, "SP"), (1.78, "SP"), (1.78, "AP"),
+                                          (1.9, "AP")])
+def test_charged_start_accepts_either_state_near_a_threshold(tmp_path, level, first):
+    table = write(tmp_path / "t.dat", charged_start(first=first, level=level, rail=2.6, rise=0))
+    assert measure.start(measure.read_table(table), 180e-6)["wrong_states"] == 0
+
+
+@pytest.mark.parametrize("level, first", [(0.80, "SP"), (1.2, "AP"), (1.9, "SP"), (1.2, "AS")])
+def test_charged_start_far_from_a_threshold_is_wrong(tmp_path, level, first):
+    table = write(tmp_path / "t.dat", charged_start(first=first, level=level, rail=2.6, rise=0))
+    assert measure.start(measure.read_table(table), 180e-6)["wrong_states"] == 1
+
+
+def test_charged_start_gap_after_the_first_decision_is_counted(tmp_path):
+    rows = charged_start()
+    rows.insert(3, (100e-6, 2.4, 1.2, 0.0, None))
+    rows.insert(4, (105e-6, 2.4, 1.2, 0.0, None))
+    rows.insert(5, (105.1e-6, 2.4, 1.2, 0.0, "SP"))
+    figures = measure.start(measure.read_table(write(tmp_path / "t.dat", rows)), 180e-6)
+    assert figures["wrong_states"] == 1
+
+
+def test_charged_start_without_ready_or_end_or_switch_has_no_figures(tmp_path):
+    rows = [(time, rail, level, 0.0, state) for time, rail, level, _, state in charged_start()]
+    with pytest.raises(measure.TableError):
+        measure.start(measure.read_table(write(tmp_path / "t.dat", rows)), 180e-6)
+    with pytest.raises(measure.TableError):
+        measure.start(measure.read_table(write(tmp_path / "u.dat", charged_start())), 200e-6)
+    rows = [(time, rail, level, ready, None) for time, rail, level, ready, _ in charged_start()]
+    with pytest.raises(measure.TableError):
+        measure.start(measure.read_table(write(tmp_path / "v.dat", rows)), 180e-6)
+    result = subprocess.run([sys.executable, str(ROOT / "tests" / "measure.py"), "start",
+                             str(write(tmp_path / "w.dat", charged_start())), "200"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "wrong_states" not in result.stdout
+
+
+def test_charged_start_ignores_gates_below_the_drive_floor(tmp_path):
+    # at a 0.3 V rail an NMOS gate at 0.25 V is above half the rail but turns no switch on
+    path = write(tmp_path / "t.dat", charged_start())
+    lines = path.read_text().splitlines()
+    fields = lines[1].split()
+    fields[NAMES.index("v(vdd)")] = "0.3"
+    fields[NAMES.index("v(g_s2)")] = "0.25"
+    fields[NAMES.index("v(g_s1)")] = "0.3"
+    fields[NAMES.index("v(g_p1t)")] = "0.3"
+    fields[NAMES.index("v(g_p2t)")] = "0.3"
+    fields[NAMES.index("v(g_p3t)")] = "0.3"
+    lines[1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    figures = measure.start(measure.read_table(path), 180e-6)
+    assert figures["t_first_us"] == pytest.approx(60.2)
+    assert figures["wrong_states"] == 0

@@ -17,6 +17,12 @@ The monitor starts only on harvester current. No switch closes before the first 
 the harvester must carry the rail on the host's rail capacitor up to RAIL_OK, and a charged bank
 with the harvester dark leaves the monitor off with every switch open (system_dark).
 
+The driver takes its first decision from the comparators on their taps, untrimmed, 450 ns after
+ANALOG_OK rises. The logic raises HOLD only once ANALOG_OK has passed its two-flop synchroniser,
+at least one clock later, and SHORT a clock after HOLD, so the bank stays in the state that the
+bottom cell asked for while the comparators calibrate, and READY releases it to the trimmed
+decisions.
+
 ## Block diagram
 
 ```

@@ -11,6 +11,11 @@ is never put into a state that the comparators have not chosen. The start runs i
 | wait for the reference | SETTLED, then 450 ns | line drivers hold every switch off, latch follows A and B without blanking, HOLD or PD |
 | first decision | RUN rises | line drivers make the latch's state, normal moves from then on |
 
+With VDDD present, the logic raises HOLD only once ANALOG_OK has passed its two-flop
+synchroniser, at least one clock (1 us) after ANALOG_OK and so after the first decision, and
+SHORT one clock after HOLD. The first decision is therefore always taken on the taps with the
+trims at mid-scale, and HOLD keeps its state through the calibration.
+
 The flag wakes up set on any rail ramp and is cleared by a rail detector, a PMOS diode and an
 NMOS sense stage that trip near |Vtp| + Vtn. In scratch runs of the detector alone on a 50 us
 ramp it tripped at 1.16 V (fast_hot), 1.38 V (tt) and 1.57 V (slow_cold), and on a 1 us ramp

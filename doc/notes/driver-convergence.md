@@ -32,8 +32,9 @@ the ramp, against a 0.5/2 um nmos, so the trip sits just below the nmos threshol
 of the rail and there is no positive feedback. After the trip the ramp runs on to the rail at
 i0, which turns the pull-up off. While the ramp crawls, the pull-up draws at most i0/4. A pmos
 gated by run pulls det high whenever the timer is stopped, so the blanking starts at the
-breaking edge, and a pmos gated by PD_A_N keeps the pull-up while the bias is off, so an
-unfinished count holds through a power-down.
+breaking edge. While the bias is off, a pmos gated by PD_A_N holds det high and an nmos foot
+under the detector's nmos opens, so an unfinished count holds through a power-down and a ramp
+frozen between the detector's two thresholds draws no current.
 
 ## What is still open
 

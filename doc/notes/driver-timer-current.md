@@ -34,4 +34,7 @@ convergence), so the detector's pull-up is now limited to an i0/4 copy of the bi
 the mirror runs on after the trip until the ramp reaches the rail. The crawl then costs at most
 i0/4 in the pull-up and i0 in the mirror after each trip, for a time estimated from i0 into
 3.8 pF at about 12 us at 1.7 V and 45 us at 3.6 V, and nothing once the ramp is at the rail.
-The supply current of the new timer has not been simulated yet.
+The supply current of the new timer has not been simulated yet. Power-down freezes the ramp
+wherever it stands, so while the bias is off the detector's nmos foot opens and det is held
+high; pd_after_move gives the power-down current with PD raised 2 us, 10 us and 29 us after a
+move.
