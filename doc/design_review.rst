@@ -273,13 +273,13 @@ both configurations), as in the README's results.
        making AS; the rail reached 4.4 V before READY.
      - fatal
      - HOLD waits for the synchronised ANALOG_OK; SHORT follows a clock later.
-     - ``start_charged``, every corner, CI.
+     - ``start_charged``, signoff sim.
    * - F13
      - PD during the blanking froze its ramp between the detector's thresholds: 2.9 uA in
        power-down at fast_hot.
      - minor
      - The detector's foot opens, and det is pulled high, while the bias is off.
-     - ``pd_after_move``, fast_hot, CI.
+     - ``pd_after_move``, CI run of 10b8d0f.
 
 Findings of the review of the changed plan
 ------------------------------------------

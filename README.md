@@ -52,20 +52,26 @@ decisions.
 
 Every figure below is from the schematic; no block is drawn yet. "CI run" is `.ci/run` on a
 clean clone of commit f6d9237 with ../shared beside it and an empty HOME (signoff run on both
-configurations; 51 minutes of wall time and about 354 minutes of CPU on 8 cores). Figures at
-the typical corner name no corner. Rows not yet met, and rows whose bench has not given a figure
+configurations; 51 minutes of wall time and about 354 minutes of CPU on 8 cores). "CI run of
+10b8d0f" is the same on that commit, on a machine that took about 2.3 times as long a time point
+(107 minutes of wall time). That run ended in SIGNOFF FAIL: the start_charged rows lacked the
+reason that says why the deck does not use the corners' vdd, so start_charged did not run, and 24
+cal_offset samples reached the bench's 6-minute limit; both are mended in the configuration
+since, which has not had a whole CI run. "signoff sim" names a single bench run of the same
+files. Figures at the typical corner name no corner. Rows not yet met, and rows whose bench has not given a figure
 for every run, stand in signoff/pending with the reason for each.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | function_typ (system.errors) | 0 | 0: four moves, rail 1.701 V to 3.583 V | CI run |
-| function_corners | 0 | 0 at tt; 1 at fast_hot, where the rail reaches 3.633 V before the first move; 1 at slow_cold, where the rail falls to 1.685 V at the bottom of SP (pending) | CI run |
-| function_precharged_1v0 (own) | 0 | 2: the rail reaches 3.776 V before the first move, and that move counts as wrong (pending) | CI run |
+| function_corners | 0 | 0 at tt; 1 at fast_hot, where the rail reaches 3.620 V for 2.7 us just before the move from AS to SP; 1 at slow_cold, where the rail falls to 1.685 V at the bottom of SP (pending) | CI run of 10b8d0f |
+| function_precharged_1v0 (own) | 0 | 0: SP at the first decision, rail 1.700 V to 3.572 V | CI run of 10b8d0f |
+| start_charged_states, start_charged_rail (own) | 0, 0 | 0, 0 at every corner: SP at the first decision from 1.2 V cells, rail 1.866 V (fast_hot) to 2.548 V (fast_hot) | signoff sim runs |
 | function_precharged_1v8, function_no_logic_supply (own) | 0 | 0, 0 | CI run |
 | no_logic_supply_wake, no_logic_supply_wake_time (own) | 0, 100 us | 0, 25.0 us | CI run |
 | logic_supply_loss (own) | 50 us | 29.8 us at most (slow_cold), 5.6 us at least (fast_hot) | CI run |
 | dark_bank_switches, dark_bank_stress (own) | 0, 3.6 V | 0, 1.786 V; the rail stays near 1.3 V and the monitor off | CI run |
-| offset_cal (cal_offset) | 2.5 mV | worst 1.396 mV (tt, 20 of 20 samples), 1.229 mV (slow_cold, 15 of 20), 1.208 mV (fast_hot, 20 of 20); slow_cold samples 2, 5, 9, 10 and 16 never raised READY (pending) | CI run |
+| offset_cal (cal_offset) | 2.5 mV | worst 1.396 mV (tt, 20 of 20 samples), 1.229 mV (slow_cold, 15 of 20), 1.208 mV (fast_hot, 20 of 20); slow_cold samples 2, 5, 9, 10 and 16 never raised READY (pending); in the CI run of 10b8d0f, 31 samples gave figures, worst 1.330 mV (tt), and the same five never raised READY | CI run |
 | offset_raw (stretch) | 48 mV | worst 4.32 mV (tt), 4.18 mV (slow_cold), 4.36 mV (fast_hot) over the same samples, each from its own measured step | CI run |
 | trim_span_pos, trim_span_neg (own) | 48 mV | 50.78 mV and 52.32 mV at slow_cold, the smallest of the three corners | CI run |
 | step_immunity, step_immunity_5mv | 0 | 0 at every corner, 0 at 5 mV at tt | CI run |
@@ -80,6 +86,7 @@ for every run, stand in signoff/pending with the reason for each.
 | bias_startup, ref_startup | 1 | 1, 1 at every corner | CI run |
 | active_current | 20 uA | 9.46 uA at tt and 3.6 V | CI run |
 | pd_current (stretch) | 50 nA | 30.7 nA at fast_hot | CI run |
+| pd_after_move (own, stretch) | 50 nA | 30.6 nA at most, with PD raised 2.0, 10.2 and 29.0 us after a move, at fast_hot | CI run of 10b8d0f |
 
 The ref_loop bench at slow_cold finds its operating point only through ngspice's gmin stepping
 and transient fallback, and signoff notes that a node may then be unsettled; its phase margin
@@ -148,6 +155,8 @@ compare.
 | system_vc1, system_vc18, system_novddd | tt | 748, 563, 673 | 39,514, 30,353, 38,288 | |
 | system_wake_novddd | tt | 388 | 14,486 | |
 | system_dark | tt | 19 | 677 | |
+| start_charged | tt, slow_cold, fast_hot | 362, 466, 362 | 8,931, 9,684, 8,014 | signoff sim runs, three or four at a time, on the slower machine |
+| pd_after_move | fast_hot | 801 | 19,266 | CI run of 10b8d0f, on the slower machine; each wake costs about 3,300 points |
 | supply_step | tt, slow_cold, fast_hot | 486, 489, 449 | 23,162, 23,104, 22,279 | 75 ns step limit |
 | wake | tt, slow_cold, fast_hot | 400, 351, 353 | 16,133, 15,347, 14,764 | 150 ns step limit |
 | cold_start | tt, slow_cold, fast_hot | 203, 205, 193 | 8,851, 8,777, 8,086 | |
