@@ -93,7 +93,8 @@ xdref pref vbp vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * holds until the bias returns and a ramp frozen between the two thresholds draws no current
 * full pull-up of pref, which would otherwise float
 xdoff pref bias_on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* det itself, for a ramp frozen above vdd - |vtp|, where xdp is off
+* det itself, for a ramp frozen above vdd - |vtp|, where xdp is off; 0.5/0.4 um as xdrst, since it
+* only has to hold det's 100 fF against off devices
 xdoffd det bias_on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdrst det run vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdp det ramp pref vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
